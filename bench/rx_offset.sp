@@ -1,0 +1,23 @@
+Quetia receiver output offset
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+.include bench/lo.inc
+.include bench/iref.inc
+.include bench/load.inc
+.include netlist/quetia_rx.spice
+xrx rfin lo0 lo90 lo180 lo270 en iref outi_p outi_n outq_p outq_n vdd 0 quetia_rx
+
+* RF SOURCE
+* No tone: 50 ohm and the board's DC block only.
+rsource rf_board 0 50
+cblock rf_board rfin 100p
+
+.save v(outi_p) v(outi_n)
+
+.control
+tran 10p 400n 0 10p
+set filetype=binary
+write rx_offset.raw v(outi_p) v(outi_n)
+.endc
+.end
