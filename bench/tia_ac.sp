@@ -1,12 +1,13 @@
 Quetia TIA pair, AC response from the mixer source
 
 * MIXER SOURCE
-* R_MIX per side and the I-to-Q conductance g_iq of the running mixer, set here only.
-* Placeholders until the mixer_rmix measurement at this corner is put in their place.
-* The sign of g_iq only exchanges the two runs below.
+* R_MIX per side and the I-to-Q conductance g_iq are measured on the running mixer at this corner
+* (bench/mixer_source.inc) and set here before any analysis; the values below are only defaults.
 .param r_mix=450 g_iq=1.0m
 
 vdd vdd 0 {vdd}
+.include bench/lo.inc
+.include bench/mixer_source.inc
 vcm vcm 0 0.5
 ven en 0 {vdd}
 ven_b en_b 0 0
@@ -48,6 +49,12 @@ idrive_q x_qn x_qp dc 0 ac 1 {q_phase}
 .save v(outi_p) v(outi_n) v(x_ip)
 
 .control
+* The mixer's g_iq_ms counts current drawn from X_QP when X_IP rises; gmix_q counts it the other way.
+let g_iq_siemens = -g_iq_ms/1000
+alterparam r_mix = $&r_mix_ohm
+alterparam g_iq = $&g_iq_siemens
+reset
+save v(outi_p) v(outi_n) v(x_ip)
 op
 if abs(v(x_ip) - 0.5) > 0.1
   echo "error: X_IP at $&v(x_ip) V, operating point not reached"

@@ -1,5 +1,3 @@
-* Quetia bias tree with power-down
-
 * CORE
 * VB_SENSE is the gate of the LNTA reference finger, brought out so that a testbench can break the servo loop there.
 .subckt quetia_bias_core IREF EN EN_B VB_LNTA VB_SENSE IBIAS_I IBIAS_Q VCM VDD VSS

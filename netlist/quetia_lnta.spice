@@ -1,5 +1,3 @@
-* Quetia inverter LNTA
-
 * CORE
 * FEEDBACK is the far end of R_FB, brought out so that a testbench can break the loop there.
 .subckt quetia_lnta_core RFIN FEEDBACK LNTA_OUT VB_LNTA VDD VSS

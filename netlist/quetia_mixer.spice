@@ -1,5 +1,3 @@
-* Quetia 25% four-phase passive mixer
-
 .subckt quetia_mixer LNTA_OUT X_IP X_QP X_IN X_QN LO0 LO90 LO180 LO270 VSS
 
 * COUPLING
