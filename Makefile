@@ -1,9 +1,9 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/quetia.toml
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
-BENCHES := rx rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix rx_noise rx_s11
+BENCHES := rx rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_noise rx_s11
 
-.PHONY: check test tables sizing typ corners mc signoff pending layout pex model datasheet clean
+.PHONY: check test tables sizing plots typ corners mc signoff pending layout pex model datasheet clean
 
 # CI
 # Builds what the benches need, runs the tests, then signoff on every configuration.
@@ -27,6 +27,9 @@ tables:
 
 sizing:
 	$(PYTHON) -m quetia.rauch
+
+plots:
+	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png
 
 # SIMULATION
 typ:

@@ -27,8 +27,38 @@ Thin pull-down margin at ss_cold
 Plan's damping and natural frequency do not hold
    Sizing from zeta 0.6 and f_n 14 MHz missed, because the I-to-Q conductance splits the two sidebands by about 12% either way and adds peaking. The sizing script now sizes on the worse sideband with the OTA in the loop, which lands at zeta 0.85 to 0.93.
 
+Network sized on a placeholder mixer source
+   The first network assumed R_MIX of 450 ohm and g_iq of 1.0 mS at every corner. The mixer measured 410 to 722 ohm and 0.27 to 1.01 mS, which took ss_hot from 9.0 to 16 MHz. The sizing script now takes R_MIX and g_iq from mixer_rmix and the amplifier from ota_open at all five corners, and C_F and C_IN were re-sized from it (11.1 MHz at tt in tia_ac).
+
 Loop-gain sign
    The first return-ratio formula had its sign inverted; a circuit with a known loop gain of 33.3 read 104. The formula was fixed and checked again on that circuit.
+
+FRONT END
+---------
+
+LNTA current from a plain mirror
+   A diode mirror for VB_LNTA gave 1.5 to 4.5 mA over corners, because MN at L 0.15 um has a high output conductance and its drain sat far from the reference's. A replica of one finger of MP and MN, with a servo that holds the reference finger's drain at the LNTA_OUT level, now gives 2.37 to 2.73 mA (mixer_rmix lnta_ma).
+
+Reference finger in another model bin
+   ngspice picks the model bin by total width, so a 200 um MN and a 1.6 um reference differed by 29%. MN and MP are built as m copies of the replica fingers.
+
+IREF switch starved at ss_cold
+   An nfet_01v8 series switch, with its source at V_GS of the reference, raised IREF to 1.49 V and the bench mirror lost compliance. An nfet_01v8_lvt switch leaves IREF at 0.78 V there.
+
+Servo amplifier
+   The first pair's tail went into triode and slewed, L 0.5 um gave about 20 mV of offset, and a single dominant pole left 27 to 48 degrees. A wider pair at L 1 um with a diode output stage and a 2.4 kohm, 0.4 pF compensation now gives 61 to 75 degrees (lnta_loop servo_pm_deg).
+
+Slow LNTA wake-up with R_B C_G of 30 ns
+   At wake-up the 100 pF board DC block discharges through R_FB while C_G drags MN's gate down with RFIN, a slow mode of about R_B C_G (1 + gm_n/gm_p), and the LNTA current took over 500 ns to settle at ss_hot. R_B went to 7.9 kohm (12 ns).
+
+Power-down current from the DC block
+   In power-down MP alone kept charging the board's DC block in subthreshold, 8.6 to 10 uA 800 ns after EN fell. A detector on VB_LNTA now turns on a pull-up that takes RFIN to VDD.
+
+Detector trip point too close to VB_LNTA
+   At ff_hot the detector tripped only 60 mV below VB_LNTA. An 8/0.15 um nfet_01v8_lvt detector leaves 0.18 V or more.
+
+R_MIX above the planned 400 to 500 ohm
+   The LNTA's output resistance (60 to 110 ohm) times C_M is comparable to the 260 ps LO phase, so R_MIX levels out near 500 ohm at tt whatever C_M is; 2.9 to 4.3 pF moved it only from 600 to 558 ohm. C_M is 3.9 pF, and the TIA was sized on the measured 410 to 722 ohm, which also keeps the noise gain low.
 
 MEASUREMENT
 -----------

@@ -32,7 +32,7 @@ xmain_p OUT_P N1_P VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=
 xmain_n OUT_N N1_N VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 $ as xmain_p
 xr_z_p OUT_P Z_P VSS sky130_fd_pr__res_high_po w=2.85 l=6 $ 830 ohm, well above 1/gm of xmain_p, so the Miller zero sits in the left half plane near 700 MHz
 xr_z_n OUT_N Z_N VSS sky130_fd_pr__res_high_po w=2.85 l=6 $ as xr_z_p
-xc_c_p Z_P N1_P sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF: f_u 220 MHz at tt, 190 MHz at ss_hot, 70 degrees in the TIA loop
+xc_c_p Z_P N1_P sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF: f_u 224 MHz at tt and 192 MHz at ff_hot (ota_open), 61 degrees or more in the TIA loop
 xc_c_n Z_N N1_N sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ as xc_c_p
 
 * COMMON-MODE FEEDBACK
@@ -61,15 +61,16 @@ xoff_n1_n N1_N EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 .subckt quetia_tia_network X_P X_N A_P A_N OUT_P OUT_N SENSE EN_B VSS
 
 * RAUCH NETWORK
-* Values from python -m quetia.rauch with its defaults, R_MIX 450 ohm and g_iq 1.0 mS at tt,
-* ss_hot and ff_cold, placeholders until mixer_rmix measures them.
-xr_in_p X_P A_P VSS sky130_fd_pr__res_high_po w=2.85 l=7.52 $ R_IN 1.0 kohm
+* Values from python -m quetia.rauch with its defaults, which takes R_MIX and g_iq from mixer_rmix
+* and the amplifier from ota_open at all five corners (R_MIX 532 ohm at tt, 722 at ss_hot, 410 at
+* ff_cold). The bandwidth binds at ss_cold and ss_hot, the peaking at ff_cold.
+xr_in_p X_P A_P VSS sky130_fd_pr__res_high_po w=2.85 l=7.52 $ R_IN 1.0 kohm; more would save C_F but adds its noise at the amplifier input
 xr_in_n X_N A_N VSS sky130_fd_pr__res_high_po w=2.85 l=7.52 $ as xr_in_p
-xr_f_p X_P OUT_N VSS sky130_fd_pr__res_high_po w=2.85 l=9.28 $ R_F 1.2 kohm, noise gain 3.7 with R_MIX 450 ohm
+xr_f_p X_P OUT_N VSS sky130_fd_pr__res_high_po w=2.85 l=9.28 $ R_F 1.2 kohm, noise gain 3.3 with R_MIX 532 ohm
 xr_f_n X_N OUT_P VSS sky130_fd_pr__res_high_po w=2.85 l=9.28 $ as xr_f_p
-xc_f_p A_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=2 $ C_F 2.33 pF
-xc_f_n A_N OUT_P sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=2 $ as xc_f_p
-xc_in X_P X_N sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 m=4 $ 7.0 pF across, 14.1 pF to each side for the differential signal
+xc_f_p A_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 m=3 $ C_F 4.26 pF
+xc_f_n A_N OUT_P sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 m=3 $ as xc_f_p
+xc_in X_P X_N sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=10 $ 17.0 pF across, 34.0 pF to each side for the differential signal
 xc_in_p X_P VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, the common mode's share of C_IN
 xc_in_n X_N VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ as xc_in_p
 

@@ -1,0 +1,153 @@
+Quetia noise figure estimate
+
+* This is an estimate from .noise of the time-averaged mixer. It leaves out the switches' own noise
+* as sampled at baseband, noise folded down from the LO's harmonics, and the LNTA noise's own
+* conversion through the switching mixer, which is taken to be the signal's.
+
+vdd vdd 0 {vdd}
+.include bench/lo.inc
+.include bench/mixer_source.inc
+.include netlist/quetia_rx.spice
+
+* CONVERSION GAIN PATH
+* One tone 4 MHz above the LO, 1 mV available. The receiver has its own LO and reference, apart
+* from the mixer source's, so that neither loads the other.
+.subckt noise_gain_path outi_p outi_n vdd
+.include bench/lo.inc
+.include bench/iref.inc
+.include bench/load.inc
+xrx rfin lo0 lo90 lo180 lo270 vdd iref outi_p outi_n outq_p outq_n vdd 0 quetia_rx
+vtone tone 0 sin(0 2m 964e6)
+rsource tone rf_board 50
+cblock rf_board rfin 100p
+.ends noise_gain_path
+xgain gain_outi_p gain_outi_n vdd noise_gain_path
+
+* LNTA NOISE PATH
+* One switch held on stands for four switches each on for a quarter of the LO period. The TIAs'
+* C_IN is a short at RF, so the X nodes are held by sources, and hlnta_sense reads the current into X_IP.
+.subckt noise_lnta_bias vb_lnta vdd
+.include bench/iref.inc
+xbias iref vdd en_b vb_lnta ibias_i ibias_q vcm vdd 0 quetia_bias
+rtia_i ibias_i vdd 30k
+rtia_q ibias_q vdd 30k
+.ends noise_lnta_bias
+xlnta_bias lnta_vb vdd noise_lnta_bias
+vlnta_vdd lnta_vdd 0 {vdd}
+vlnta_source lnta_source 0 dc 0 ac 1
+rlnta_source lnta_source lnta_board 50
+clnta_block lnta_board lnta_rfin 100p
+xlnta lnta_rfin lnta_out lnta_vb lnta_vdd 0 quetia_lnta
+xlnta_mixer lnta_out lnta_x_ip lnta_x_qp lnta_x_in lnta_x_qn vdd 0 0 0 0 quetia_mixer
+vlnta_x_ip lnta_x_ip 0 0.5
+vlnta_x_qp lnta_x_qp 0 0.5
+vlnta_x_in lnta_x_in 0 0.5
+vlnta_x_qn lnta_x_qn 0 0.5
+hlnta_sense lnta_sense 0 vlnta_x_ip 1
+
+* TIA NOISE PATH
+* R_MIX comes from the mixer source measured at this corner, and the default is only a placeholder.
+* Its resistors are noiseless, because the switched-capacitor source's own noise is not a resistor's.
+.param tia_r_mix=450
+vtia_vcm tia_vcm 0 0.5
+itia_bias tia_ibias 0 20u
+xtia tia_x_p tia_x_n tia_out_p tia_out_n tia_vcm tia_ibias vdd 0 vdd 0 quetia_tia
+rtia_mix_p tia_x_p tia_mid {tia_r_mix} noisy=0
+rtia_mix_n tia_x_n tia_mid {tia_r_mix} noisy=0
+ctia_switch_p tia_x_p 0 1p
+ctia_switch_n tia_x_n 0 1p
+ctia_load_p tia_out_p 0 2p
+ctia_load_n tia_out_n 0 2p
+rtia_load_p tia_out_p 0 20k
+rtia_load_n tia_out_n 0 20k
+itia_drive tia_x_n tia_x_p dc 0 ac 1
+
+.control
+* MIXER SOURCE
+set source_plot = $curplot
+if r_mix_ohm > 0
+  alterparam tia_r_mix = $&r_mix_ohm
+  reset
+else
+  echo "error: no mixer source resistance measured"
+  quit 1
+end
+
+* OPERATING POINT
+* A failed operating point would silently become a transient one, so the LNTA must draw what it
+* draws in the running front end and the TIA must hold its inputs near 0.5 V.
+save i(vlnta_vdd) v(tia_x_p) v(tia_x_n) v(tia_out_p) v(tia_out_n)
+op
+let lnta_running_ma = {$source_plot}.lnta_ma
+let lnta_static_ma = -1e3*i(vlnta_vdd)
+let tia_input_level = (v(tia_x_p) + v(tia_x_n))/2
+let tia_output_level = (v(tia_out_p) + v(tia_out_n))/2
+let op_reached = 0
+if abs(lnta_static_ma/lnta_running_ma - 1) < 0.1
+  if abs(tia_input_level - 0.5) < 0.1
+    if abs(tia_output_level - 0.5) < 0.1
+      let op_reached = 1
+    end
+  end
+end
+if op_reached = 0
+  echo "error: operating point not reached, LNTA $&lnta_static_ma mA, TIA input $&tia_input_level V"
+  quit 1
+end
+
+* CONVERSION GAIN
+* From 100 ns to 350 ns the LO, the tone and the baseband complete 240, 241 and 1 periods.
+save v(gain_outi_p) v(gain_outi_n)
+tran 10p 350n 0 10p
+linearize v(gain_outi_p) v(gain_outi_n)
+let first = 10000
+let last = 34999
+let omega = 2*pi*4e6
+let window_time = time[first,last]
+let window_output = v(gain_outi_p)[first,last] - v(gain_outi_n)[first,last]
+let window_level = (v(gain_outi_p)[first,last] + v(gain_outi_n)[first,last])/2
+let output_cos = 2*mean(window_output*cos(omega*window_time))
+let output_sin = 2*mean(window_output*sin(omega*window_time))
+let gain = sqrt(output_cos^2 + output_sin^2)/1m
+let output_level = mean(window_level)
+if abs(output_level - 0.5) > 0.1
+  echo "error: receiver output level at $&output_level V"
+  quit 1
+end
+set gain_plot = $curplot
+
+* LNTA NOISE FACTOR
+* The source resistor is at the corner's temperature, the reference at 290 K. The save list must
+* be cleared first, because .noise saves nothing under one.
+delete all
+noise v(lnta_sense) vlnta_source lin 1 964e6 964e6
+let boltzmann = 1.380649e-23
+let reference_temperature = 290
+let source_resistance = @rlnta_source[resistance]
+let source_temperature = @rlnta_source[temp] + 273.15
+let source_density = 4*boltzmann*source_temperature*source_resistance
+let reference_density = 4*boltzmann*reference_temperature*source_resistance
+let lnta_factor = 1 + (inoise_spectrum^2 - source_density)/reference_density
+set lnta_plot = $curplot
+
+* TIA NOISE
+noise v(tia_out_p, tia_out_n) itia_drive lin 1 4e6 4e6
+let tia_density = onoise_spectrum^2
+
+* DOUBLE-SIDEBAND NOISE FIGURE
+* The source's open-circuit voltage reaches the output with gain G/2 from each sideband.
+let gain = {$gain_plot}.gain
+let lnta_factor = {$lnta_plot}.lnta_factor
+let reference_density = {$lnta_plot}.reference_density
+let noise_factor = lnta_factor + tia_density/(2*(gain/2)^2*reference_density)
+let nf_db = 10*log10(noise_factor)
+let nf_lnta_db = 10*log10(lnta_factor)
+let tia_noise_nv = 1e9*sqrt(tia_density)
+let gain_db = 20*log10(gain)
+echo "nf_db = $&nf_db"
+echo "nf_lnta_db = $&nf_lnta_db"
+echo "tia_noise_nv = $&tia_noise_nv"
+echo "gain_db = $&gain_db"
+.endc
+
+.end
