@@ -57,3 +57,20 @@ The plan was reviewed against the specification before any circuit work, by revi
      - high
      - rx_wake runs 1.4 us past EN. The final value is the mean of the last 300 ns in whole LO periods, and the measurement fails when that window drifts by more than 2 mV or the record is short. The budget is written at ss_hot.
      - rx_wake wake_ns, and the wake-up tests of the measurement code.
+
+A second reading of the plan against the specification gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Power-down was never entered from the active state. A bench that starts from a DC solution with EN low lets leakage place a floating gate at its off level, so a CMFB output that floats near its active level after EN falls would keep each output-stage device feeding its clamp, over 1 mA in all, and still pass.
+     - high
+     - rx_wake starts active, lowers EN at 50 ns, reads ipd_ua over the last 200 ns before EN rises again at 850 ns, then times the wake-up. The CMFB drives the pull devices through a diode-connected mirror gate, which has its own switch to VSS in power-down, as every other mirror gate has.
+     - rx_wake ipd_ua at every corner.
