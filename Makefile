@@ -7,7 +7,7 @@ BENCHES := rx rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_n
 
 # CI
 # Builds what the benches need, runs the tests, then signoff on every configuration.
-check: tables sizing test signoff pending
+check: tables sizing test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
