@@ -46,7 +46,7 @@ The same run gave these figures, which no row judges:
 | gain 8 MHz below the LO, dB | 26.76 | 27.95 | 26.58 | 24.06 | 25.02 | rx |
 | active power, mW | 9.77 | 8.13 | 8.50 | 11.50 | 11.19 | rx |
 
-The plan's budgets held where the table says met. R_MIX came out above the planned 400 to 500 ohm (the LNTA's output resistance times C_M is comparable to one LO phase), which keeps the TIA's noise gain near 3.3 and its offset gain with it, so the TIA was sized on the measured values. The noise figure misses its stretch row mainly through the TIA's first-stage loads, as the Receiver section of Design failures sets out.
+On its own, `signoff sim signoff/quetia.toml mixer_rmix --corner tt` measured R_MIX of 532 ohm per side, g_iq of -0.50 mS, an LNTA current of 2.55 mA and LNTA_OUT at 0.92 V (schematic). The plan's budgets held where the table says met. R_MIX came out above the planned 400 to 500 ohm (the LNTA's output resistance times C_M is comparable to one LO phase), which keeps the TIA's noise gain near 3.3 and its offset gain with it, so the TIA was sized on the measured values. The noise figure misses its stretch row mainly through the TIA's first-stage loads, as the Receiver section of Design failures sets out.
 
 ## Use
 
