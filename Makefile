@@ -32,12 +32,8 @@ plots:
 	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png
 
 # SIMULATION
-typ:
-	@for bench in rx $(filter-out rx,$(BENCHES)); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-
-corners:
+typ: CORNERS := tt
+typ corners:
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
