@@ -1,7 +1,5 @@
 Quetia TIA amplifier, open-loop gain with its network as load
 
-.include netlist/quetia_tia.spice
-
 vdd vdd 0 {vdd}
 vcm vcm 0 0.5
 ven en 0 {vdd}

@@ -7,6 +7,7 @@ Quetia noise figure estimate
 vdd vdd 0 {vdd}
 .include bench/lo.inc
 .include bench/mixer_source.inc
+.include netlist/quetia_tia.spice
 .include netlist/quetia_rx.spice
 
 * CONVERSION GAIN PATH

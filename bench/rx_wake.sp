@@ -4,6 +4,7 @@ vdd vdd 0 {vdd}
 .include bench/lo.inc
 .include bench/iref.inc
 .include bench/load.inc
+.include netlist/quetia_tia.spice
 .include netlist/quetia_rx.spice
 xrx rfin lo0 lo90 lo180 lo270 en iref outi_p outi_n outq_p outq_n vdd 0 quetia_rx
 

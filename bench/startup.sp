@@ -1,5 +1,7 @@
 Quetia start-up from forced rail states
 
+.include netlist/quetia_tia.spice
+
 * ONE CASE
 * Bias tree, LNTA and one TIA, each case with its own supplies and reference mirror.
 * The LO is held low, so the mixer's switches are off; R_MIX per side to a floating midpoint

@@ -8,6 +8,7 @@ Quetia TIA pair, AC response from the mixer source
 vdd vdd 0 {vdd}
 .include bench/lo.inc
 .include bench/mixer_source.inc
+.include netlist/quetia_tia.spice
 vcm vcm 0 0.5
 ven en 0 {vdd}
 ven_b en_b 0 0

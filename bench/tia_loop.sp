@@ -2,7 +2,6 @@ Quetia TIA loop gains, differential and common mode
 
 * The loop is opened between the OTA and its network, where every differential and every
 * common-mode path passes, so the TIA is built here from the two halves of quetia_tia.
-.include netlist/quetia_tia.spice
 
 * MIXER SOURCE
 * R_MIX per side and the I-to-Q conductance g_iq are measured on the running mixer at this corner
