@@ -17,7 +17,7 @@ cblock rf_board rfin 100p
 .save v(outi_p) v(outi_n)
 
 .control
-tran 10p 400n 0 10p
+tran 10p 200n 0 10p
 set filetype=binary
 write rx_offset.raw v(outi_p) v(outi_n)
 .endc

@@ -13,13 +13,13 @@ class PostError(ValueError):
     pass
 
 
-def _plot(bench):
+def _plot(name):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise PostError("SIGNOFF_DIR is not set")
-    plot = rawfile.read_plot(Path(folder) / f"{bench}.raw", "transient")
+    plot = rawfile.read_plot(Path(folder) / f"{name}.raw", "transient")
     if plot.variables[0] != "time" or plot.points < 2:
-        raise PostError(f"{bench}.raw: the transient plot has no time scale")
+        raise PostError(f"{name}.raw: the transient plot has no time scale")
     return plot
 
 
@@ -82,6 +82,12 @@ def receiver(arguments):
 
 # RX_WAKE
 
+IPD_NOTE = (
+    "note: ipd_ua is the larger magnitude of the power-down supply current with the LO running "
+    "and with the LO held low"
+)
+
+
 def receiver_wake(arguments):
     if arguments.lo <= 0:
         raise PostError("--lo must be positive")
@@ -91,13 +97,52 @@ def receiver_wake(arguments):
     plot = _plot("rx_wake")
     time = plot.scale
     outputs = [plot[name] for name in ("v(outi_p)", "v(outi_n)", "v(outq_p)", "v(outq_n)")]
-    supply = plot["ivdd"]
+    window_start = arguments.en_rise - arguments.ipd_window
+    running = wakeup.period_mean(time, plot["ivdd"], window_start, arguments.en_rise, period)
 
-    current = wakeup.period_mean(
-        time, supply, arguments.en_rise - arguments.ipd_window, arguments.en_rise, period
+    # The LO-low record has no LO, so its window is one whole period of its own length.
+    held = _plot("rx_wake_lo_low")
+    low = wakeup.period_mean(
+        held.scale, held["ivdd"], window_start, arguments.en_rise, arguments.ipd_window
     )
+
     result = wakeup.wake_up(time, *outputs, arguments.en_rise, period, arguments.stop)
-    return {"ipd_ua": abs(current) * 1e6, "wake_ns": result.time * 1e9}
+    return {
+        "ipd_ua": max(abs(running), abs(low)) * 1e6,
+        "ipd_lo_running_ua": running * 1e6,
+        "ipd_lo_low_ua": low * 1e6,
+        "wake_ns": result.time * 1e9,
+    }
+
+
+# RX_READY
+
+def receiver_ready(arguments):
+    if arguments.vavail <= 0 or arguments.tone == 0 or arguments.lo <= 0 or arguments.ready <= 0:
+        raise PostError("--vavail, --lo and --ready must be positive and --tone nonzero")
+    plot = _plot("rx_ready")
+    time = plot.scale
+    names = ("v(outi_p)", "v(outi_n)", "v(outq_p)", "v(outq_n)", "ivdd")
+    outi_p, outi_n, outq_p, outq_n, supply = (plot[name] for name in names)
+    frequency = abs(arguments.tone)
+    stop = arguments.en_rise + arguments.ready
+    start = stop - 1 / frequency
+    if start < arguments.en_rise:
+        raise PostError("the fit period starts before EN rises")
+    if time[-1] < stop + arguments.supply_window:
+        raise PostError(f"the record ends at {time[-1]:g} s, before the fit period and the supply's final window")
+
+    figures = {}
+    for channel, differential in (("i", outi_p - outi_n), ("q", outq_p - outq_n)):
+        result = sinefit.fit(time, differential, [frequency], start, stop, drift=True)
+        figures[f"gain_ready_{channel}_db"] = 20 * math.log10(result.amplitudes[0] / arguments.vavail)
+    figures["gain_ready_db"] = min(figures["gain_ready_i_db"], figures["gain_ready_q_db"])
+
+    settle = wakeup.settling_time(
+        time, supply, arguments.en_rise, arguments.supply_window, 1 / arguments.lo, 0.02
+    )
+    figures["supply_settle_ns"] = settle * 1e9
+    return figures
 
 
 # RX_OFFSET
@@ -135,6 +180,15 @@ def parser():
     wake.add_argument("--ipd-window", type=float, default=200e-9, help="s, just before EN rises")
     wake.set_defaults(run=receiver_wake)
 
+    ready = benches.add_parser("rx_ready")
+    ready.add_argument("--vavail", type=float, required=True, help="available source voltage of the tone, V")
+    ready.add_argument("--tone", type=float, required=True, help="offset of the tone from the LO, Hz")
+    ready.add_argument("--lo", type=float, required=True, help="Hz")
+    ready.add_argument("--en-rise", type=float, required=True, help="s")
+    ready.add_argument("--ready", type=float, default=600e-9, help="s from EN to the end of the fit period")
+    ready.add_argument("--supply-window", type=float, default=200e-9, help="s at the end of the record that give the supply's final value")
+    ready.set_defaults(run=receiver_ready)
+
     offset = benches.add_parser("rx_offset")
     offset.add_argument("--lo", type=float, required=True, help="Hz")
     offset.add_argument("--window", type=float, default=100e-9, help="s, at the end of the record")
@@ -152,6 +206,8 @@ def main(argv=None):
     except (OSError, KeyError, ValueError) as error:
         print(f"quetia.post {arguments.bench}: {error}", file=sys.stderr)
         return 1
+    if arguments.bench == "rx_wake":
+        print(IPD_NOTE)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

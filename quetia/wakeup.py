@@ -141,3 +141,33 @@ def wake_up(time, outi_p, outi_n, outq_p, outq_n, enable, lo_period, stop):
         final_differential=(finals["i_differential"][0], finals["q_differential"][0]),
         drift=drift,
     )
+
+
+def settling_time(time, values, enable, final_window, period, fraction):
+    """Time from enable until the period mean stays within fraction of its mean over the final window."""
+    time, values = _check_record(time, values)
+    if not period > 0 or not final_window >= 2 * period or not fraction > 0:
+        raise WakeUpError("period, final window and fraction must be positive, the window two periods or more")
+    end = time[-1]
+    window_start = end - final_window
+    if not time[0] <= enable < window_start:
+        raise WakeUpError(f"enable at {enable:g} s is not inside the record ahead of its final window")
+
+    # FINAL VALUE
+    half = np.floor(final_window / 2 / period + 1e-6) * period
+    final = period_mean(time, values, window_start, end, period)
+    band = fraction * abs(final)
+    first = period_mean(time, values, window_start, window_start + half, period)
+    last = period_mean(time, values, end - half, end, period)
+    if abs(last - first) > band / 2:
+        raise WakeUpError(f"the final window drifts by {abs(last - first):g}, more than half the band {band:g}")
+
+    # LAST EXCURSION
+    smoothed = moving_average(time, values, period)
+    after = time >= max(enable, time[0] + period)
+    excursion = _last_excursion(time[after], smoothed[after] - final, band)
+    if excursion is None:
+        return 0.0
+    if excursion >= window_start:
+        raise WakeUpError("the record leaves the band inside its final window")
+    return float(excursion - enable)

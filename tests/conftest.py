@@ -50,6 +50,8 @@ def run_post(arguments, folder=None):
     )
     figures = {}
     for line in result.stdout.splitlines():
+        if line.startswith("note: "):
+            continue
         name, _, value = line.partition(" = ")
         figures[name.strip()] = float(value)
     return result, figures

@@ -96,3 +96,30 @@ def test_moving_average_removes_ripple(time, lo_period):
     average = wakeup.moving_average(time, values, lo_period)
     assert np.all(np.isnan(average[time < lo_period]))
     assert np.nanmax(np.abs(average - 0.5)) < 1e-4
+
+
+def test_settling_time_of_a_known_exponential(lo_period):
+    time = uneven_time(800e-9, 10e-12)
+    after = np.clip(time - 10e-9, 0, None)
+    rising = 2e-3 * (1 - np.exp(-after / 80e-9)) + 1e-4 * np.sin(2 * np.pi * time / lo_period)
+    assert wakeup.settling_time(time, rising, 10e-9, 200e-9, lo_period, 0.02) == pytest.approx(
+        80e-9 * np.log(50), abs=2e-9
+    )
+    # A fall from above settles the same way, and a 5% band is reached sooner.
+    falling = 2e-3 * (1 + np.exp(-after / 80e-9))
+    assert wakeup.settling_time(time, falling, 10e-9, 200e-9, lo_period, 0.05) == pytest.approx(
+        80e-9 * np.log(20), abs=2e-9
+    )
+
+
+def test_settling_time_refuses_a_drifting_final_window(lo_period):
+    time = uneven_time(800e-9, 10e-12)
+    slow = 2e-3 * (1 - np.exp(-time / 400e-9))
+    with pytest.raises(wakeup.WakeUpError, match="drifts"):
+        wakeup.settling_time(time, slow, 10e-9, 200e-9, lo_period, 0.02)
+
+
+def test_settling_time_refuses_enable_inside_the_final_window(lo_period):
+    time = uneven_time(800e-9, 10e-12)
+    with pytest.raises(wakeup.WakeUpError, match="enable"):
+        wakeup.settling_time(time, np.ones_like(time), 700e-9, 200e-9, lo_period, 0.02)
