@@ -1,18 +1,25 @@
 PYTHON := build/venv/bin/python
+VENV := build/venv/installed
 CONFIG := signoff/quetia.toml
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
-BENCHES := rx rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_noise rx_s11
+BENCHES := rx rx_ready rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_noise rx_s11
 
-.PHONY: check test tables sizing plots typ corners mc signoff pending layout pex model datasheet clean
+.PHONY: check test tables sizing plots typ corners mc noise-budget crossed signoff pending layout layout-plot pex model datasheet clean
 
 # CI
 # Builds what the benches need, runs the tests, then signoff on every configuration.
-check: tables sizing test pending signoff
+check: tables test pending pex signoff
 
-test:
+# PYTHON
+$(VENV): requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
@@ -22,27 +29,53 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # SIZING
-tables:
+tables: $(VENV)
 	$(PYTHON) -m quetia.tables
 
-sizing:
+sizing: $(VENV)
 	$(PYTHON) -m quetia.rauch
 
-plots:
+plots: $(VENV)
 	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png
 
 # SIMULATION
 typ: CORNERS := tt
-typ corners:
+typ corners: pex
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
-mc:
+mc: pex
 	signoff sim $(CONFIG) rx_offset --corner tt --samples 50
 
+# The TIA's noise by device needs the schematic's instance names.
+noise-budget: $(VENV)
+	signoff sim $(CONFIG) rx_noise --schematic --at breakdown=1 --corner tt,ff_hot -j 2 --out build/noise_budget
+
+# CROSSINGS
+# Kept out of check. rx_wake goes last, because it is the longest.
+crossed: $(VENV)
+	signoff sim crossed/quetia_crossed.toml mixer_rmix ota_open tia_ac tia_loop lnta_loop startup rx rx_wake -j 2 --out build/crossed
+
+# LAYOUT
+# The drawn TIA goes to build/layout, its extraction to build/extracted; doc/tia_layout.png comes from layout-plot.
+layout: $(VENV)
+	$(PYTHON) layout/quetia_tia.py build/layout/quetia_tia.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/quetia_tia.gds doc/tia_layout.png
+
+# Magic writes one device per gate finger, which made the receiver benches about 12 times slower,
+# so signoff/quetia.toml simulates the leaves with each transistor's fingers folded into one device.
+pex: layout $(VENV)
+	signoff extract signoff/quetia_tia.toml
+	signoff extract layout/leaves.toml
+	for cell in quetia_tia_ota quetia_tia_network; do \
+	    $(PYTHON) -m quetia.fold build/extracted/$$cell.spice build/folded/$$cell.spice || exit 1; \
+	done
+
 # NOT BUILT YET
-layout pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

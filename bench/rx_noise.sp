@@ -5,6 +5,8 @@ Quetia noise figure estimate
 * conversion through the switching mixer, which is taken to be the signal's.
 
 vdd vdd 0 {vdd}
+.param breakdown=0
+.csparam breakdown={breakdown}
 .include bench/lo.inc
 .include bench/mixer_source.inc
 .include netlist/quetia_tia.spice
@@ -132,8 +134,36 @@ let lnta_factor = 1 + (inoise_spectrum^2 - source_density)/reference_density
 set lnta_plot = $curplot
 
 * TIA NOISE
-noise v(tia_out_p, tia_out_n) itia_drive lin 1 4e6 4e6
+* The last argument keeps each device's share.
+noise v(tia_out_p, tia_out_n) itia_drive lin 1 4e6 4e6 1
 let tia_density = onoise_spectrum^2
+
+* TIA CONTRIBUTIONS
+* Squared output densities, each group summed over the P and N sides. They are read by the
+* schematic's instance names, which the extracted TIA does not keep, so they are taken only with
+* breakdown=1 on the schematic (make noise-budget).
+if breakdown > 0
+let share_r_in = onoise_r.xtia.xnetwork.xr_in_p_1.rbody^2 + onoise_r.xtia.xnetwork.xr_in_p_1.rhead^2
+let share_r_in = share_r_in + onoise_r.xtia.xnetwork.xr_in_n_1.rbody^2 + onoise_r.xtia.xnetwork.xr_in_n_1.rhead^2
+let share_r_f = onoise_r.xtia.xnetwork.xr_f_p_1.rbody^2 + onoise_r.xtia.xnetwork.xr_f_p_1.rhead^2
+let share_r_f = share_r_f + onoise_r.xtia.xnetwork.xr_f_p_2.rbody^2 + onoise_r.xtia.xnetwork.xr_f_p_2.rhead^2
+let share_r_f = share_r_f + onoise_r.xtia.xnetwork.xr_f_n_1.rbody^2 + onoise_r.xtia.xnetwork.xr_f_n_1.rhead^2
+let share_r_f = share_r_f + onoise_r.xtia.xnetwork.xr_f_n_2.rbody^2 + onoise_r.xtia.xnetwork.xr_f_n_2.rhead^2
+let share_pair = onoise.m.xtia.xota.xin_p.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xtia.xota.xin_n.msky130_fd_pr__pfet_01v8_lvt^2
+let share_load = onoise.m.xtia.xota.xload_p.msky130_fd_pr__nfet_01v8^2 + onoise.m.xtia.xota.xload_n.msky130_fd_pr__nfet_01v8^2
+let share_load_flicker = onoise.m.xtia.xota.xload_p.msky130_fd_pr__nfet_01v8.1overf^2 + onoise.m.xtia.xota.xload_n.msky130_fd_pr__nfet_01v8.1overf^2
+let share_load_thermal = share_load - share_load_flicker
+let share_r_first = onoise_r.xtia.xota.xr_first_p.rbody^2 + onoise_r.xtia.xota.xr_first_p.rhead^2
+let share_r_first = share_r_first + onoise_r.xtia.xota.xr_first_n.rbody^2 + onoise_r.xtia.xota.xr_first_n.rhead^2
+let share_cmfb = onoise.m.xtia.xota.xcm_sense.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xtia.xota.xcm_ref.msky130_fd_pr__pfet_01v8_lvt^2
+let share_cmfb = share_cmfb + onoise.m.xtia.xota.xcm_diode.msky130_fd_pr__nfet_01v8^2 + onoise.m.xtia.xota.xcmfb_tail.msky130_fd_pr__pfet_01v8_lvt^2
+let share_cmfb = share_cmfb + onoise.m.xtia.xota.xpull_p.msky130_fd_pr__nfet_01v8^2 + onoise.m.xtia.xota.xpull_n.msky130_fd_pr__nfet_01v8^2
+let share_second = onoise.m.xtia.xota.xmain_p.msky130_fd_pr__nfet_01v8^2 + onoise.m.xtia.xota.xmain_n.msky130_fd_pr__nfet_01v8^2
+let share_second = share_second + onoise.m.xtia.xota.xsource_p.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xtia.xota.xsource_n.msky130_fd_pr__pfet_01v8_lvt^2
+let share_second = share_second + onoise_r.xtia.xota.xr_z_p.rbody^2 + onoise_r.xtia.xota.xr_z_p.rhead^2
+let share_second = share_second + onoise_r.xtia.xota.xr_z_n.rbody^2 + onoise_r.xtia.xota.xr_z_n.rhead^2
+let share_rest = tia_density - share_r_in - share_r_f - share_pair - share_load - share_r_first - share_cmfb - share_second
+end
 
 * DOUBLE-SIDEBAND NOISE FIGURE
 * The source's open-circuit voltage reaches the output with gain G/2 from each sideband.
@@ -149,6 +179,34 @@ echo "nf_db = $&nf_db"
 echo "nf_lnta_db = $&nf_lnta_db"
 echo "tia_noise_nv = $&tia_noise_nv"
 echo "gain_db = $&gain_db"
+
+* SHARES AT THE TIA OUTPUT
+* The source and the LNTA's excess as the TIA output density that they would give, for the budget.
+let source_density = 2*(gain/2)^2*reference_density
+let source_nv = 1e9*sqrt(source_density)
+let lnta_excess_nv = 1e9*sqrt((lnta_factor - 1)*source_density)
+echo "source_nv = $&source_nv"
+echo "lnta_excess_nv = $&lnta_excess_nv"
+if breakdown > 0
+let tia_r_in_nv = 1e9*sqrt(share_r_in)
+let tia_r_f_nv = 1e9*sqrt(share_r_f)
+let tia_pair_nv = 1e9*sqrt(share_pair)
+let tia_load_thermal_nv = 1e9*sqrt(share_load_thermal)
+let tia_load_flicker_nv = 1e9*sqrt(share_load_flicker)
+let tia_r_first_nv = 1e9*sqrt(share_r_first)
+let tia_cmfb_nv = 1e9*sqrt(share_cmfb)
+let tia_second_nv = 1e9*sqrt(share_second)
+let tia_rest_nv = 1e9*sqrt(abs(share_rest))
+echo "tia_r_in_nv = $&tia_r_in_nv"
+echo "tia_r_f_nv = $&tia_r_f_nv"
+echo "tia_pair_nv = $&tia_pair_nv"
+echo "tia_load_thermal_nv = $&tia_load_thermal_nv"
+echo "tia_load_flicker_nv = $&tia_load_flicker_nv"
+echo "tia_r_first_nv = $&tia_r_first_nv"
+echo "tia_cmfb_nv = $&tia_cmfb_nv"
+echo "tia_second_nv = $&tia_second_nv"
+echo "tia_rest_nv = $&tia_rest_nv"
+end
 .endc
 
 .end

@@ -33,6 +33,15 @@ Network sized on a placeholder mixer source
 Loop-gain sign
    The first return-ratio formula had its sign inverted; a circuit with a known loop gain of 33.3 read 104. The formula was fixed and checked again on that circuit.
 
+Bandwidth at the crossings
+   The network was sized at the five corners, where R_MIX and the passives move together. With ff transistors against high resistors and capacitors, R_MIX fell to 406 ohm while R_IN, R_F, C_IN and C_F sat high, which raised the damping, and the bandwidth fell to 6.3 MHz at -40 C (7.2 MHz at 85 C). The sizing script now takes R_MIX, g_iq and the amplifier at the ten crossings of crossed/quetia_crossed.toml as well, and the network was re-sized over all fifteen: 9.13 MHz at that crossing and 0.74 dB of peaking at its opposite, ss transistors against low passives at 85 C (tia_ac).
+
+R_IN and R_F drawn as strips
+   Each res_high_po instance carries about 143 ohm of heads at w 2.85 um, so a resistor drawn as two strips is 12 to 14% above one strip of twice the length. The netlist now holds R_IN and R_F strip by strip as they will be drawn, one unit strip of 4.01 um for R_IN and two for R_F, and the sizing script works from the strip's measured resistance at every corner.
+
+CM margin after the first-stage rework
+   Doubling the first-stage loads doubled the capacitance on their gates, and with 50 kohm first-stage CM resistors that pole fell to about the CM loop's crossover: 50 degrees at sf_cold against 77 before. The resistors went to 25 kohm, which gives 76 degrees or more at all fifteen corners (tia_loop) and leaves A0 at 130 at tt.
+
 FRONT END
 ---------
 
@@ -71,3 +80,24 @@ gm/ID lookup out of range on pfet_01v8
 
 Sine fit accepted tones it could not separate
    Two tones 100 Hz apart were fitted over 500 ns. The fit now refuses when the weighted design matrix's smallest singular value is under 1% of its largest.
+
+NOISE
+-----
+
+Noise figure stretch row, first attempt
+   The first cut estimated 9.8 to 16.0 dB against 7 dB (15.96 at ff_hot, 12.53 at tt, rx_noise), because the first-stage loads at gm/ID 16 gave about 80% of the TIA's output noise and R_IN of 1 kohm another 8 to 10%. The first stage was doubled at the same current densities (tail 400 uA, pair 200/0.75 um, loads 80/0.5 um, Miller capacitor 0.64 pF) and R_IN went to one 600 ohm strip, which took the TIA's output noise at 4 MHz from 64.7 to 45.9 nV/sqrt(Hz) at ff_hot and the estimate to 13.56 dB there (10.34 dB at tt). Longer loads were measured and left out, because they cost 17 to 29% of f_u. The row stays missed: at ff_hot R_IN and R_F alone hold the estimate at 7.09 dB with a noiseless OTA, as the TIA noise budget sets out.
+
+LAYOUT
+------
+
+Unequal Miller capacitors
+   The re-size doubled xc_c_p to 17.75 um but left xc_c_n at 12.5 um, though its comment said "as xc_c_p", and the noise and crossing runs of the re-size were made that way. The layout drew the netlist as written, so LVS could not see it; it showed only when the layout's size table was read against the re-size. xc_c_n is 17.75 um now, in the netlist and the layout.
+
+NMOS rows drawn as low-threshold devices
+   The first layout put the low-VT implant over the nfet_01v8 rows, and LVS reported nfet_01v8_lvt. The marker now covers only the pfet_01v8_lvt rows.
+
+Latch-up spacing on tall fingers
+   Fingers taller than about 12.5 um left P-diffusion more than 15 um from an N-tap, which Magic's latch-up rule refuses. Fingers over 10 um now get a second well tap above them.
+
+Extracted TIA 12 times slower
+   Magic writes one device per gate finger: 299 transistors and 145 wiring capacitors against 44 instances in the schematic. tia_ac took 10 min 1 s at tt against 51.6 s, which every receiver bench and the 50 mismatch samples would have multiplied past the CI budget. quetia.fold folds each transistor's fingers back into one nf device with the diffusion areas and perimeters summed on the nets they sit on, and keeps every wiring capacitor. tia_ac then took 58 s and gave 14.52 MHz against 14.51 MHz on Magic's own netlist (tt, before the Miller capacitor above was corrected). It also keeps each transistor's mismatch that of its whole area, as in the schematic.

@@ -9,15 +9,13 @@ xtia_q X_QP X_QN OUTQ_P OUTQ_N VCM IBIAS_Q EN EN_B VDD VSS quetia_tia
 
 * ESTIMATED WIRE LOADS
 * Taken as 0.2 fF per um of metal 2 over the planned floorplan; they are dropped once a block is drawn.
+* The TIAs are drawn and their outputs end at their own cell edge, so OUTI and OUTQ carry none. The
+* routes from the mixer and the bias tree to the TIAs are between blocks still undrawn, so they stay.
 cwire_lnta_out LNTA_OUT VSS 30f
 cwire_x_ip X_IP VSS 25f
 cwire_x_in X_IN VSS 25f
 cwire_x_qp X_QP VSS 25f
 cwire_x_qn X_QN VSS 25f
-cwire_outi_p OUTI_P VSS 15f
-cwire_outi_n OUTI_N VSS 15f
-cwire_outq_p OUTQ_P VSS 15f
-cwire_outq_n OUTQ_N VSS 15f
 cwire_vb_lnta VB_LNTA VSS 10f
 cwire_vcm VCM VSS 20f
 cwire_ibias_i IBIAS_I VSS 20f

@@ -4,28 +4,30 @@
 * Every PMOS mirror is pfet_01v8_lvt at L 1 um in 6 um fingers: a pfet_01v8 diode would leave
 * IBIAS near 0.45 V at ss_cold, and at L 0.5 um the lvt device leaks 15 nA/um at ff_hot when off.
 xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ unit, 20 uA; IBIAS at 1.09 V at tt, 0.75 V at ss_cold
-xtail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 $ 10 units, 200 uA; 0.3 V of V_SD left at ss_cold
+xtail TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 $ 20 units, 400 uA for the first stage's noise; 0.3 V of V_SD left at ss_cold
 xsource_p OUT_P IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.1 $ 25 units, 530 uA: main, pull and load
 xsource_n OUT_N IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.1 $ as xsource_p
 xcmfb_tail CM_TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 2 units, 40 uA
 
 * FIRST STAGE
 * The pair's well is its common source, which keeps V_SG, and so the tail's headroom at ss_cold, free of body effect.
-xin_p N1_P A_P TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9 $ 75 um2 for 1.26 mV of sigma(V_T); L 0.75 keeps 0.29 V of V_SD at ff_hot
-xin_n N1_N A_N TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=100 l=0.75 nf=8 ad=14.5 as=18.12 pd=102.3 ps=127.9 $ as xin_p
-xload_p N1_P NG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 100 uA at gm/ID 16; same L and finger as xmain_p, so their ratio holds over corners
-xload_n N1_N NG VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xload_p
+* The loads give most of the TIA's output noise, which falls as the first stage's current rises at
+* a fixed current density, so the stage runs at 400 uA and the Miller capacitor follows the pair's gm.
+xin_p N1_P A_P TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=200 l=0.75 nf=16 ad=29 as=32.62 pd=204.6 ps=230.2 $ 150 um2 for 0.89 mV of sigma(V_T); L 0.75 keeps 0.29 V of V_SD at ff_hot
+xin_n N1_N A_N TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=200 l=0.75 nf=16 ad=29 as=32.62 pd=204.6 ps=230.2 $ as xin_p
+xload_p N1_P NG VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 200 uA at gm/ID 16; same L and finger as xmain_p, so their ratio holds over corners
+xload_n N1_N NG VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ as xload_p
 * The loads' gates sit at the first stage's output CM, so that CM is held at V_GS of a load at half the tail current.
-xr_first_p N1_P NG VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm, above the pair's 30 kohm output resistance
-xr_first_n N1_N NG VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ as xr_first_p
+xr_first_p N1_P NG VSS sky130_fd_pr__res_high_po w=0.35 l=24.4 $ 25 kohm; 50 kohm put the pole with the loads' gates at the CM crossover (50 degrees at sf_cold)
+xr_first_n N1_N NG VSS sky130_fd_pr__res_high_po w=0.35 l=24.4 $ as xr_first_p
 
 * SECOND STAGE
-xmain_p OUT_P N1_P VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 $ 4.5 loads, 440 uA, gm 7 mS against 2 pF and R_F
+xmain_p OUT_P N1_P VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 $ 2.25 loads, 440 uA, gm 7 mS against 2 pF and R_F
 xmain_n OUT_N N1_N VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 $ as xmain_p
-xr_z_p OUT_P Z_P VSS sky130_fd_pr__res_high_po w=2.85 l=6 $ 830 ohm, well above 1/gm of xmain_p, so the Miller zero sits in the left half plane near 700 MHz
+xr_z_p OUT_P Z_P VSS sky130_fd_pr__res_high_po w=2.85 l=6 $ 830 ohm, well above 1/gm of xmain_p, so the Miller zero sits in the left half plane near 350 MHz
 xr_z_n OUT_N Z_N VSS sky130_fd_pr__res_high_po w=2.85 l=6 $ as xr_z_p
-xc_c_p Z_P N1_P sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF: f_u 224 MHz at tt and 192 MHz at ff_hot (ota_open), 61 degrees or more in the TIA loop
-xc_c_n Z_N N1_N sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ as xc_c_p
+xc_c_p Z_P N1_P sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75 $ 0.64 pF against twice the pair's gm: f_u 321 MHz at tt and 262 MHz at ff_hot (ota_open)
+xc_c_n Z_N N1_N sky130_fd_pr__cap_mim_m3_1 w=17.75 l=17.75 $ as xc_c_p
 
 * COMMON-MODE FEEDBACK
 * The pull devices give the output stage authority downward even while the pair is off, and the

@@ -1,6 +1,7 @@
 import argparse
 import math
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/quetia.toml"
+CROSSED = "crossed/quetia_crossed.toml"
 
 
 class InputError(RuntimeError):
@@ -16,18 +18,40 @@ class InputError(RuntimeError):
 
 
 # CORNERS
-# res_high_po (w 2.85 um, as R_F and R_IN are drawn) and cap_mim_m3_1 (24 and 29.5 um squares)
-# relative to tt, read from the operating-point resistance and the 1 MHz AC current of single
-# devices under each corner's header from signoff sim. The two resistor lengths and the two
-# capacitor sizes agreed within 0.2%. At ss_hot res_high_po rises 12.5% by process and the rest by
-# its temperature coefficient.
-RES_CAP = {
-    "tt": (1.000, 1.000),
-    "ss_cold": (1.104, 1.123),
-    "ss_hot": (1.167, 1.123),
-    "ff_hot": (0.884, 0.884),
-    "ff_cold": (0.836, 0.884),
+# The five corners of the specification, then the crossings of process, supply, temperature and
+# passives in CROSSED. R_MIX follows the transistors and R and C follow the passives, so the
+# network is sized over all fifteen.
+LOCKED = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+CROSSINGS = ("sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_hot_low_supply", "ss_cold_high_supply",
+             "ss_passives_low_cold", "ss_passives_low_hot", "ff_passives_high_cold", "ff_passives_high_hot")
+
+# PASSIVES
+# One res_high_po strip of w 2.85 um at l 4 and 12 um (ohm) and one 20 um cap_mim_m3_1 square (fF),
+# from the operating-point resistance and the 1 MHz AC current of single devices under each
+# corner's header from signoff sim. Resistance is linear in length at every corner, so a strip's
+# value between those lengths is interpolated. Each strip carries its own heads.
+PASSIVES = {
+    "tt": (598.83, 1510.0, 812.04),
+    "ss_cold": (661.96, 1665.9, 913.99),
+    "ss_hot": (696.00, 1764.0, 913.99),
+    "ff_hot": (528.85, 1334.6, 715.92),
+    "ff_cold": (503.16, 1260.6, 715.92),
+    "sf_cold": (585.03, 1470.3, 812.04),
+    "sf_hot": (615.05, 1556.8, 812.04),
+    "fs_cold": (585.03, 1470.3, 812.04),
+    "fs_hot": (615.05, 1556.8, 812.04),
+    "ff_hot_low_supply": (528.85, 1334.6, 715.92),
+    "ss_cold_high_supply": (661.96, 1665.9, 913.99),
+    "ss_passives_low_cold": (499.33, 1250.9, 715.92),
+    "ss_passives_low_hot": (524.82, 1324.4, 715.92),
+    "ff_passives_high_cold": (667.04, 1678.7, 913.99),
+    "ff_passives_high_hot": (701.35, 1777.7, 913.99),
 }
+
+
+def strip_resistance(corner, length):
+    short, long, _ = PASSIVES[corner]
+    return short + (long - short) * (length - 4.0) / 8.0
 
 
 @dataclass(frozen=True)
@@ -44,11 +68,21 @@ class Corner:
 
 
 # FIXED PARTS
+# R_IN and R_F are drawn from one unit strip, so their ratio holds at every corner. Two strips of
+# 4.01 um give R_F 1.2 kohm, and one gives R_IN 600 ohm, whose noise the amplifier input sees.
 # C_SWITCH is the mixer's switch and wire capacitance on each X node, as the TIA benches load it.
-R_F = 1200.0
-R_IN = 1000.0
+STRIP_WIDTH = 2.85  # um
+STRIP_LENGTH = 4.01  # um
+R_F_STRIPS = 2
+R_IN_STRIPS = 1
+R_STRIP = strip_resistance("tt", STRIP_LENGTH)
+R_F = R_F_STRIPS * R_STRIP
 C_SWITCH = 1.0e-12
-C_GROUND = 1.0e-12  # grounded part of C_IN on each side, for the common mode
+C_GROUND = 1.0e-12  # largest grounded part of C_IN on each side, for the common mode
+
+# relative to tt, for the strip above
+RES_CAP = {name: (strip_resistance(name, STRIP_LENGTH) / R_STRIP, PASSIVES[name][2] / PASSIVES["tt"][2])
+           for name in PASSIVES}
 
 # Both keep a margin on 8.8 MHz and 0.8 dB for the rounding of MIM units and for model error.
 TARGET_BANDWIDTH = 9.0e6
@@ -58,9 +92,6 @@ TARGET_PEAKING = 0.7
 MIM_AREA = 2.0e-15  # F/um2
 MIM_DW = 0.15  # um added to each side
 MIM_SIDE_MAX = 30.0  # um, largest unit
-RES_WIDTH = 2.85  # um
-RES_PER_UM = 113.9  # ohm per um of length at that width
-RES_ENDS = 143.2  # ohm of heads and end effects
 
 FREQUENCY = np.logspace(4, 9, 2001)
 
@@ -194,24 +225,38 @@ def mim_array(capacitance):
     return count, round(side * 2) / 2
 
 
-def resistor_length(resistance):
-    return round((resistance - RES_ENDS) / RES_PER_UM, 2)
+def input_array(capacitance):
+    """C_IN per side as units across X_P and X_N plus one unit from each X to VSS: (across, side).
+
+    One unit size serves both parts, so the grounded part is one unit, no larger than C_GROUND.
+    Seen from one side, each unit across counts twice for the differential signal.
+    """
+    across = math.ceil((capacitance / C_GROUND - 1) / 2)
+    unit = capacitance / (2 * across + 1)
+    side = math.sqrt(unit / MIM_AREA) - MIM_DW
+    return across, round(side * 10) / 10
+
+
+def mim_area(count, side):
+    return count * (side + MIM_DW) ** 2
 
 
 def drawn(network):
-    """The network as drawn, with its MIM units and resistor lengths."""
+    """The network as drawn, with its MIM units and resistor strips."""
     count_f, side_f = mim_array(network.c_f)
-    count_in, side_in = mim_array((network.c_in - C_GROUND) / 2)
-    side_ground = round((math.sqrt(C_GROUND / MIM_AREA) - MIM_DW) * 10) / 10
+    across, side_in = input_array(network.c_in)
     built = Network(r_f=network.r_f, r_in=network.r_in,
-                    c_in=2 * count_in * mim_capacitance(side_in) + mim_capacitance(side_ground),
+                    c_in=(2 * across + 1) * mim_capacitance(side_in),
                     c_f=count_f * mim_capacitance(side_f))
+    area = 2 * mim_area(count_f, side_f) + mim_area(across + 2, side_in)
+    strip = f"res_high_po w {STRIP_WIDTH} l {STRIP_LENGTH}"
     layout = {
-        "R_F": f"res_high_po w {RES_WIDTH} l {resistor_length(network.r_f)}",
-        "R_IN": f"res_high_po w {RES_WIDTH} l {resistor_length(network.r_in)}",
+        "R_F": f"{round(network.r_f / R_STRIP)} x {strip} in series",
+        "R_IN": f"{round(network.r_in / R_STRIP)} x {strip} in series",
         "C_F": f"cap_mim_m3_1 {count_f} x {side_f} um square",
-        "C_IN across X_P and X_N": f"cap_mim_m3_1 {count_in} x {side_in} um square",
-        "C_IN from each X to VSS": f"cap_mim_m3_1 {side_ground} um square",
+        "C_IN across X_P and X_N": f"cap_mim_m3_1 {across} x {side_in} um square",
+        "C_IN from each X to VSS": f"cap_mim_m3_1 1 x {side_in} um square",
+        "MIM area, one TIA": f"{area:.0f} um2",
     }
     return built, layout
 
@@ -287,8 +332,13 @@ def require(values, names, bench, corner):
     return [values[name] for name in names]
 
 
+def config_for(corner):
+    return CONFIG if corner in LOCKED else CROSSED
+
+
 def run_bench(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    command = ["signoff", "sim", config_for(corner), bench, "--corner", corner,
+               "--out", f"build/sizing/{bench}_{corner}"]
     try:
         completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
@@ -299,30 +349,40 @@ def run_bench(bench, corner):
     return parse_summary(completed.stdout, bench, corner)
 
 
-def bench_figures(run, bench, corner, names):
+def bench_figures(run, bench, corner, names, log):
     values = require(run(bench, corner), names, bench, corner)
     read = ", ".join(f"{name} {value:g}" for name, value in zip(names, values))
-    print(f"  signoff sim {CONFIG} {bench} --corner {corner}: {read}")
+    log.append(f"  signoff sim {config_for(corner)} {bench} --corner {corner}: {read}")
     return values
 
 
-def measured_corners(names, rmix, giq, run=None):
-    """Each corner from mixer_rmix and ota_open at that corner, with --rmix and --giq in place of the former."""
+def measured_corner(name, rmix, giq, run):
+    """One corner from mixer_rmix and ota_open there, with --rmix and --giq in place of the former."""
+    log = []
+    if name in rmix and name in giq:
+        r_mix, g_iq_ms = rmix[name], giq[name]
+    else:
+        r_mix, g_iq_ms = bench_figures(run, "mixer_rmix", name, ("r_mix_ohm", "g_iq_ms"), log)
+    if name in rmix or name in giq:
+        r_mix, g_iq_ms = rmix.get(name, r_mix), giq.get(name, g_iq_ms)
+        log.append(f"  command line at {name}: r_mix_ohm {r_mix:g}, g_iq_ms {g_iq_ms:g}")
+    a0, f_gbw, f_p2, f_u, c_input = bench_figures(
+        run, "ota_open", name, ("a0", "f_gbw_mhz", "f_p2_mhz", "f_u_mhz", "c_input_ff"), log)
+    res, cap = RES_CAP[name]
+    corner = Corner(res=res, cap=cap, r_mix=r_mix, g_iq=-g_iq_ms * 1e-3, a0=a0, f_gbw=f_gbw * 1e6,
+                    f_p2=f_p2 * 1e6, f_u=f_u * 1e6, c_gate=c_input * 1e-15)
+    return corner, log
+
+
+def measured_corners(names, rmix, giq, run=None, jobs=1):
+    """Each corner from its own benches, jobs corners at a time, printed in the order of names."""
     run = run or run_bench
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda name: measured_corner(name, rmix, giq, run), names))
     corners = {}
-    for name in names:
-        if name in rmix and name in giq:
-            r_mix, g_iq_ms = rmix[name], giq[name]
-        else:
-            r_mix, g_iq_ms = bench_figures(run, "mixer_rmix", name, ("r_mix_ohm", "g_iq_ms"))
-        if name in rmix or name in giq:
-            r_mix, g_iq_ms = rmix.get(name, r_mix), giq.get(name, g_iq_ms)
-            print(f"  command line at {name}: r_mix_ohm {r_mix:g}, g_iq_ms {g_iq_ms:g}")
-        a0, f_gbw, f_p2, f_u, c_input = bench_figures(
-            run, "ota_open", name, ("a0", "f_gbw_mhz", "f_p2_mhz", "f_u_mhz", "c_input_ff"))
-        res, cap = RES_CAP[name]
-        corners[name] = Corner(res=res, cap=cap, r_mix=r_mix, g_iq=-g_iq_ms * 1e-3, a0=a0, f_gbw=f_gbw * 1e6,
-                               f_p2=f_p2 * 1e6, f_u=f_u * 1e6, c_gate=c_input * 1e-15)
+    for name, (corner, log) in zip(names, results):
+        print("\n".join(log))
+        corners[name] = corner
     return corners
 
 
@@ -350,30 +410,32 @@ def main(argv=None):
                         help="R_MIX per side in ohm in place of mixer_rmix's, as tt=532,ss_hot=722")
     parser.add_argument("--giq", type=lambda text: per_corner(text, -100.0, 100.0), default={},
                         help="g_iq_ms in mS with mixer_rmix's sign in place of its own, as tt=-0.50")
-    parser.add_argument("--r-in", type=float, default=R_IN, help="R_IN at tt in ohm")
+    parser.add_argument("--r-in-strips", type=int, default=R_IN_STRIPS, choices=range(1, 5),
+                        help="R_IN as this many unit strips in series")
+    parser.add_argument("--jobs", type=int, default=2, choices=range(1, 5), help="corners simulated at a time")
     parser.add_argument("--plot", metavar="PATH", help="write the input impedance plot as PNG")
     args = parser.parse_args(argv)
 
     print("inputs:")
     try:
-        corners = measured_corners(RES_CAP, args.rmix, args.giq)
+        corners = measured_corners(LOCKED + CROSSINGS, args.rmix, args.giq, jobs=args.jobs)
     except InputError as error:
         raise SystemExit(f"python -m quetia.rauch: {error}") from None
     print()
 
-    sized, layout = drawn(size_network(corners, R_F, args.r_in))
+    sized, layout = drawn(size_network(corners, R_F, args.r_in_strips * R_STRIP))
     print(f"targets: bandwidth {TARGET_BANDWIDTH / 1e6:.1f} MHz and peaking {TARGET_PEAKING:.1f} dB"
           " at the worst corner")
     for part, text in layout.items():
         print(f"  {part:24s} {text}")
     print()
-    print("corner   R_MIX  g_iq   R_F    R_IN   C_IN   C_F    zeta  f_n    f_3dB(6)  bw     peaking  f_u   LG_flat")
-    print("         ohm    mS     ohm    ohm    pF     pF           MHz    MHz       MHz    dB       MHz")
+    print(f"{'corner':22s} R_MIX  g_iq   R_F    R_IN   C_IN   C_F    zeta  f_n    f_3dB(6)  bw     peaking  f_u   LG_flat")
+    print(f"{'':22s} ohm    mS     ohm    ohm    pF     pF           MHz    MHz       MHz    dB       MHz")
     for name, corner in corners.items():
         net = at_corner(sized, corner)
         zeta, f_n = damping_and_natural_frequency(sized, corner)
         bandwidth, peaking = figures(sized, corner)
-        print(f"{name:8s} {corner.r_mix:5.0f}  {corner.g_iq * 1e3:5.2f}  {net.r_f:5.0f}  {net.r_in:5.0f}"
+        print(f"{name:22s} {corner.r_mix:5.0f}  {corner.g_iq * 1e3:5.2f}  {net.r_f:5.0f}  {net.r_in:5.0f}"
               f"  {(net.c_in + C_SWITCH) * 1e12:5.2f}  {net.c_f * 1e12:5.3f}  {zeta:4.2f}  {f_n / 1e6:5.2f}"
               f"  {ideal_bandwidth(zeta, f_n) / 1e6:7.2f}   {bandwidth / 1e6:5.2f}  {peaking:5.2f}"
               f"    {corner.f_u / 1e6:4.0f}  {flat_loop_gain(sized, corner):5.2f}")
@@ -387,10 +449,10 @@ def main(argv=None):
         for scale in (0.85, 1.0, 1.15):
             bandwidth, peaking = figures(sized, replace(corner, r_mix=scale * corner.r_mix))
             cells.append(f"{scale * corner.r_mix:4.0f} ohm {bandwidth / 1e6:5.2f} / {peaking:4.2f}")
-        print(f"  {name:8s} " + "   ".join(cells))
+        print(f"  {name:22s} " + "   ".join(cells))
 
     if args.plot:
-        plot_input_impedance(sized, corners, args.plot)
+        plot_input_impedance(sized, {name: corners[name] for name in LOCKED}, args.plot)
         print(f"wrote {args.plot}")
 
 

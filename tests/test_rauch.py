@@ -154,3 +154,59 @@ def test_command_line_replaces_one_bench_figure():
 def test_missing_bench_figure_is_an_error(missing):
     with pytest.raises(rauch.InputError, match=missing):
         rauch.measured_corners(["tt"], {}, {}, fake_benches(missing=(missing,)))
+
+
+# CROSSINGS
+
+def test_crossings_use_their_own_configuration():
+    assert rauch.config_for("ss_hot") == rauch.CONFIG
+    assert rauch.config_for("ff_passives_high_cold") == rauch.CROSSED
+    assert set(rauch.LOCKED + rauch.CROSSINGS) == set(rauch.PASSIVES)
+
+
+def test_corners_keep_their_order_when_run_side_by_side():
+    names = ["ff_passives_high_cold", "tt", "ss_passives_low_hot"]
+    corners = rauch.measured_corners(names, {}, {}, fake_benches(), jobs=3)
+    assert list(corners) == names
+    assert corners["ff_passives_high_cold"].res > 1 > corners["ss_passives_low_hot"].res
+
+
+def test_missing_figure_at_a_crossing_is_an_error_when_run_side_by_side():
+    with pytest.raises(rauch.InputError, match="f_u_mhz"):
+        rauch.measured_corners(["tt", "fs_hot"], {}, {}, fake_benches(missing=("f_u_mhz",)), jobs=2)
+
+
+def test_crossing_on_the_command_line():
+    assert rauch.per_corner("ff_passives_high_cold=406", 10.0, 1e5) == {"ff_passives_high_cold": 406.0}
+
+
+# STRIPS AND ARRAYS
+
+def test_strip_resistance_is_linear_in_length():
+    assert rauch.strip_resistance("tt", 4.0) == pytest.approx(598.83)
+    assert rauch.strip_resistance("tt", 12.0) == pytest.approx(1510.0)
+    # heads of 143 ohm at w 2.85 um: two 4 um strips are 12% above one 8 um strip
+    two = 2 * rauch.strip_resistance("tt", 4.0)
+    assert two / rauch.strip_resistance("tt", 8.0) == pytest.approx(1.135, abs=0.01)
+
+
+def test_resistor_ratio_holds_at_every_corner():
+    assert rauch.R_F == pytest.approx(1200.0, rel=1e-3)
+    assert rauch.RES_CAP["tt"] == (1.0, 1.0)
+    assert rauch.RES_CAP["ff_passives_high_cold"][0] > 1.1 > 0.9 > rauch.RES_CAP["ss_passives_low_cold"][0]
+
+
+@pytest.mark.parametrize("capacitance", [12e-12, 27.7e-12, 40e-12])
+def test_input_array_is_one_unit_size(capacitance):
+    across, side = rauch.input_array(capacitance)
+    unit = rauch.mim_capacitance(side)
+    assert (2 * across + 1) * unit == pytest.approx(capacitance, rel=0.01)
+    assert unit <= rauch.C_GROUND * 1.01
+    assert 10.0 <= side <= 30.0
+
+
+def test_drawn_network_names_the_strips():
+    built, layout = rauch.drawn(rauch.Network(r_f=rauch.R_F, r_in=rauch.R_STRIP, c_in=27.7e-12, c_f=4.26e-12))
+    assert layout["R_F"].startswith("2 x ")
+    assert layout["R_IN"].startswith("1 x ")
+    assert built.c_f == pytest.approx(4.26e-12, rel=0.03)

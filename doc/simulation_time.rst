@@ -1,0 +1,53 @@
+Simulation time
+===============
+
+CI must finish within 30 minutes on 8 cores from a clean clone and within 200 CPU-minutes, because a later machine may have only 2 cores against CI's hard limit of 120 minutes. The first cut took 29 min 43 s and 194 CPU-minutes. Most of a receiver transient's steps are set by the LO's pulse corners (16 in each 1.04 ns period), so a cap on the step above 10 ps saves little. Record length and sample count are what matter.
+
+Step cap
+--------
+
+Each receiver bench was run once at tt on the schematic with its step capped at 10 ps and once at 40 ps (`signoff sim`, one ngspice run per bench, with the TIA as it stood during its re-size). A bench takes the larger cap only where no figure moved by as much as its rounding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - 10 ps
+     - 40 ps
+     - CPU s, 10 ps / 40 ps
+     - Kept
+   * - rx_offset, two mismatch samples
+     - offset_mv
+     - -9.716, 1.471
+     - -9.727, 1.482
+     - 122 / 105
+     - 40 ps
+   * - rx
+     - gain_db
+     - 27.408
+     - 27.396
+     - 185 / 156
+     - 10 ps
+   * - rx_ready
+     - gain_ready_db
+     - 27.394
+     - 27.381
+     - 217 / 198
+     - 10 ps
+   * - rx_wake
+     - ipd_ua, wake_ns
+     - 0.183, 170.19
+     - 0.264, 170.21
+     - 446 / 366
+     - 10 ps
+
+With the LO running in power-down, the supply current is the small difference of leakage and the LO's rectified current, and the 40 ps cap moved it by 0.08 uA. rx_wake therefore keeps 10 ps.
+
+Record length
+-------------
+
+- rx_offset reads the mean differential output over its last 100 ns. One 400 ns record per sample, read at windows that end at 200 and at 400 ns, differed by 0.012 and 0.033 mV (two samples at tt), so the record is 200 ns.
+- rx_wake lowers EN at 50 ns and raises it at 650 ns instead of 850 ns. Its power-down current with the LO running was 2.36 uA at ff_hot in both timings. The record ends 950 ns after EN, which leaves the 300 ns final window behind a wake-up of up to 650 ns, so the 600 ns limit is still judged with room.
+- rx_ready runs 200 ns past its fit period only to give the supply current a final value.
+- The ten sizing simulations left `make check`. `make sizing` still runs them.

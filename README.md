@@ -16,7 +16,7 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/quetia.toml` of the netlists in this tree: transistors and the kit's resistors and capacitors, simulated as schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one.
+Every figure below comes from one `signoff run signoff/quetia.toml` of the netlists in this tree: transistors and the kit's resistors and capacitors, simulated as schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. The TIA was re-sized after that run, for noise and for the crossings of process and passives; until the next whole run its rows stand rechecked only by signoff sim of tia_ac, tia_loop, startup, rx and rx_noise, as the TIA noise budget and Design failures record.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The same run gave these figures, which no row judges:
 | gain 8 MHz below the LO, dB | 26.76 | 27.95 | 26.58 | 24.06 | 25.02 | rx |
 | active power, mW | 9.77 | 8.13 | 8.50 | 11.50 | 11.19 | rx |
 
-On its own, `signoff sim signoff/quetia.toml mixer_rmix --corner tt` measured R_MIX of 532 ohm per side, g_iq of -0.50 mS, an LNTA current of 2.55 mA and LNTA_OUT at 0.92 V (schematic). The plan's budgets held where the table says met. R_MIX came out above the planned 400 to 500 ohm (the LNTA's output resistance times C_M is comparable to one LO phase), which keeps the TIA's noise gain near 3.3 and its offset gain with it, so the TIA was sized on the measured values. The noise figure misses its stretch row mainly through the TIA's first-stage loads, as the Receiver section of Design failures sets out.
+On its own, `signoff sim signoff/quetia.toml mixer_rmix --corner tt` measured R_MIX of 532 ohm per side, g_iq of -0.50 mS, an LNTA current of 2.55 mA and LNTA_OUT at 0.92 V (schematic). The plan's budgets held where the table says met. R_MIX came out above the planned 400 to 500 ohm (the LNTA's output resistance times C_M is comparable to one LO phase), which keeps the TIA's noise gain near 3.3 and its offset gain with it, so the TIA was sized on the measured values. The noise figure misses its stretch row mainly through the TIA's first-stage loads, as the TIA noise budget sets out.
 
 ## Use
 
@@ -56,7 +56,7 @@ On its own, `signoff sim signoff/quetia.toml mixer_rmix --corner tt` measured R_
 | `make check` | the test command that CI runs: builds the device tables, runs the sizing script and the pytest tests, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ |
 | `make corners`, `make mc` | every bench at the five corners; 50 mismatch samples of rx_offset at tt |
 | `make tables` | gm/ID, I_D/W, gm/gds and fT tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt under build/tables/ |
-| `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at all five corners |
+| `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml |
 | `make plots` | rewrites doc/tia_input_impedance.png from the sizing script (the committed PNG is this target's output) |
 
 `.ci/run` makes a Python venv under build/ from requirements.txt and calls `make check`. It needs `ngspice` 45, the sky130A kit under `$PDK_ROOT` and `signoff`.
