@@ -15,7 +15,7 @@ rtia_q ibias_q vdd 30k
 
 * BASEBAND PORTS
 * The I pair sits 10 mV either side of the TIAs' 0.5 V input level, the Q pair at 0.5 V.
-.param rmix_level=0.5 rmix_step=10m
+.param rmix_level=0.5 rmix_step=10m rmix_stop=150n
 xrmix rmix_x_ip rmix_x_qp rmix_x_in rmix_x_qn lo0 lo90 lo180 lo270 vdd rmix_vdd_lnta rmix_front_end
 vrmix_lnta rmix_vdd_lnta 0 {vdd}
 vrmix_x_ip rmix_x_ip 0 {rmix_level+rmix_step}
@@ -24,10 +24,12 @@ vrmix_x_qp rmix_x_qp 0 {rmix_level}
 vrmix_x_qn rmix_x_qn 0 {rmix_level}
 .csparam rmix_period={lo_period}
 .csparam rmix_step={rmix_step}
+* A deck that needs a longer record of its own circuit sets rmix_stop, so that one transient serves both.
+.csparam rmix_stop={rmix_stop}
 
 .control
 save i(vrmix_x_ip) i(vrmix_x_in) i(vrmix_x_qp) i(vrmix_x_qn) i(vrmix_lnta) xrmix.vb_lnta xrmix.vcm xrmix.lnta_out
-tran 10p 150n 0 10p
+tran 10p $&rmix_stop 0 10p
 
 * AVERAGES OVER WHOLE LO PERIODS
 * The window starts after 60 periods, when the RF node and C_M have settled.

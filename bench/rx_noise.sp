@@ -9,6 +9,9 @@ vdd vdd 0 {vdd}
 .csparam breakdown={breakdown}
 .include bench/lo.inc
 .include bench/mixer_source.inc
+* The mixer source's transient runs long enough to carry the conversion gain path's record too.
+.param rmix_stop=350n
+.save v(gain_outi_p) v(gain_outi_n)
 .include netlist/quetia_tia.spice
 .include netlist/quetia_rx.spice
 
@@ -66,8 +69,30 @@ rtia_load_n tia_out_n 0 20k
 itia_drive tia_x_n tia_x_p dc 0 ac 1
 
 .control
-* MIXER SOURCE
 set source_plot = $curplot
+
+* CONVERSION GAIN
+* From 100 ns to 350 ns the LO, the tone and the baseband complete 240, 241 and 1 periods. linearize
+* needs the transient to be the last analysis, so this comes before any reset.
+linearize v(gain_outi_p) v(gain_outi_n)
+let first = 10000
+let last = 34999
+let omega = 2*pi*4e6
+let window_time = time[first,last]
+let window_output = v(gain_outi_p)[first,last] - v(gain_outi_n)[first,last]
+let window_level = (v(gain_outi_p)[first,last] + v(gain_outi_n)[first,last])/2
+let output_cos = 2*mean(window_output*cos(omega*window_time))
+let output_sin = 2*mean(window_output*sin(omega*window_time))
+let gain = sqrt(output_cos^2 + output_sin^2)/1m
+let output_level = mean(window_level)
+if abs(output_level - 0.5) > 0.1
+  echo "error: receiver output level at $&output_level V"
+  quit 1
+end
+set gain_plot = $curplot
+
+* MIXER SOURCE
+setplot $source_plot
 if r_mix_ohm > 0
   alterparam tia_r_mix = $&r_mix_ohm
   reset
@@ -98,26 +123,6 @@ if op_reached = 0
   quit 1
 end
 
-* CONVERSION GAIN
-* From 100 ns to 350 ns the LO, the tone and the baseband complete 240, 241 and 1 periods.
-save v(gain_outi_p) v(gain_outi_n)
-tran 10p 350n 0 10p
-linearize v(gain_outi_p) v(gain_outi_n)
-let first = 10000
-let last = 34999
-let omega = 2*pi*4e6
-let window_time = time[first,last]
-let window_output = v(gain_outi_p)[first,last] - v(gain_outi_n)[first,last]
-let window_level = (v(gain_outi_p)[first,last] + v(gain_outi_n)[first,last])/2
-let output_cos = 2*mean(window_output*cos(omega*window_time))
-let output_sin = 2*mean(window_output*sin(omega*window_time))
-let gain = sqrt(output_cos^2 + output_sin^2)/1m
-let output_level = mean(window_level)
-if abs(output_level - 0.5) > 0.1
-  echo "error: receiver output level at $&output_level V"
-  quit 1
-end
-set gain_plot = $curplot
 
 * LNTA NOISE FACTOR
 * The source resistor is at the corner's temperature, the reference at 290 K. The save list must

@@ -101,3 +101,6 @@ Latch-up spacing on tall fingers
 
 Extracted TIA 12 times slower
    Magic writes one device per gate finger: 299 transistors and 145 wiring capacitors against 44 instances in the schematic. tia_ac took 10 min 1 s at tt against 51.6 s, which every receiver bench and the 50 mismatch samples would have multiplied past the CI budget. quetia.fold folds each transistor's fingers back into one nf device with the diffusion areas and perimeters summed on the nets they sit on, and keeps every wiring capacitor. tia_ac then took 58 s and gave 14.52 MHz against 14.51 MHz on Magic's own netlist (tt, before the Miller capacitor above was corrected). It also keeps each transistor's mismatch that of its whole area, as in the schematic.
+
+Noise bench's gain 0.68 dB low after merging its transients
+   rx_noise simulated its whole deck twice, once for the mixer source and once for the conversion gain path. Running one 350 ns transient for both, with the gain read after the reset that sets R_MIX, gave 26.98 dB against 27.66 dB (tt), because linearize takes its time grid from the last analysis, which was then an operating point. The gain is now read before any reset; the merged bench gives 27.658 dB and takes 304 s against 413 s.

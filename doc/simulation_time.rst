@@ -50,4 +50,5 @@ Record length
 - rx_offset reads the mean differential output over its last 100 ns. One 400 ns record per sample, read at windows that end at 200 and at 400 ns, differed by 0.012 and 0.033 mV (two samples at tt), so the record is 200 ns.
 - rx_wake lowers EN at 50 ns and raises it at 650 ns instead of 850 ns. Its power-down current with the LO running was 2.36 uA at ff_hot in both timings. The record ends 950 ns after EN, which leaves the 300 ns final window behind a wake-up of up to 650 ns, so the 600 ns limit is still judged with room.
 - rx_ready runs 200 ns past its fit period only to give the supply current a final value.
+- rx_noise ran its whole deck, which holds a receiver, the mixer source, the LNTA path and the TIA path, through two transients: 150 ns for the mixer source and 350 ns for the conversion gain. One 350 ns transient now serves both (rmix_stop of the mixer source). At tt the gain moved from 27.662 to 27.658 dB and the CPU time fell from 413 to 304 s.
 - The ten sizing simulations left `make check`. `make sizing` still runs them.
