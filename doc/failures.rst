@@ -85,7 +85,7 @@ NOISE
 -----
 
 Noise figure stretch row, first attempt
-   The first cut estimated 9.8 to 16.0 dB against 7 dB (15.96 at ff_hot, 12.53 at tt, rx_noise), because the first-stage loads at gm/ID 16 gave about 80% of the TIA's output noise and R_IN of 1 kohm another 8 to 10%. The first stage was doubled at the same current densities (tail 400 uA, pair 200/0.75 um, loads 80/0.5 um, Miller capacitor 0.64 pF) and R_IN went to one 600 ohm strip, which took the TIA's output noise at 4 MHz from 64.7 to 45.9 nV/sqrt(Hz) at ff_hot and the estimate to 13.56 dB there (10.34 dB at tt). Longer loads were measured and left out, because they cost 17 to 29% of f_u. The row stays missed: at ff_hot R_IN and R_F alone hold the estimate at 7.09 dB with a noiseless OTA, as the TIA noise budget sets out.
+   The first cut estimated 9.8 to 16.0 dB against 7 dB (15.96 at ff_hot, 12.53 at tt, rx_noise), because the first-stage loads at gm/ID 16 gave about 80% of the TIA's output noise and R_IN of 1 kohm another 8 to 10%. The first stage was doubled at the same current densities (tail 400 uA, pair 200/0.75 um, loads 80/0.5 um, Miller capacitor 0.64 pF) and R_IN went to one 600 ohm strip, which took the TIA's output noise at 4 MHz from 64.7 to 45.9 nV/sqrt(Hz) at ff_hot and the estimate to 13.56 dB there (10.34 dB at tt, schematic; 13.26 and 10.13 dB with the extracted TIA in CI). Longer loads were measured and left out, because they cost 17 to 29% of f_u. The row stays missed: at ff_hot R_IN and R_F alone hold the estimate at 7.09 dB with a noiseless OTA, as the TIA noise budget sets out.
 
 LAYOUT
 ------

@@ -54,7 +54,7 @@ Rebuild and check
 
 The configuration checks the assembled TIA, both leaves and the wiring between them, against netlist/quetia_tia.spice. Its own row holds the output common mode of the extracted TIA within 50 mV of VCM, with 10 uA across its inputs from 500 ohm per side and 2 pF and 20 kohm on each output (bench/tia_dc.sp). The layout fault swaps the gates of xcm_sense and xcm_ref in the script; lvs catches it.
 
-Results of ``signoff run signoff/quetia_tia.toml``, extracted layout, with the netlists of this tree:
+Results of ``signoff run signoff/quetia_tia.toml`` in the CI run of 2026-12-20 on a clean clone, extracted layout:
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,9 @@ Results of ``signoff run signoff/quetia_tia.toml``, extracted layout, with the n
    * - lvs
      - match
    * - area
-     - 57,167 um2
+     - 58,288 um2
    * - wiring capacitance (quetia_tia.wiring_fF)
-     - 2817 fF
+     - 2834 fF
    * - output common mode against VCM
      - 3.1 mV at tt, 20.7 mV worst (ss_cold)
 

@@ -52,3 +52,64 @@ Record length
 - rx_ready runs 200 ns past its fit period only to give the supply current a final value.
 - rx_noise ran its whole deck, which holds a receiver, the mixer source, the LNTA path and the TIA path, through two transients: 150 ns for the mixer source and 350 ns for the conversion gain. One 350 ns transient now serves both (rmix_stop of the mixer source). At tt the gain moved from 27.662 to 27.658 dB and the CPU time fell from 413 to 304 s.
 - The ten sizing simulations left `make check`. `make sizing` still runs them.
+
+CPU time by bench
+-----------------
+
+Each bench was timed once at tt with the TIA's folded extraction (`signoff sim`, user time of one run, on the shared machine; rx_noise after the merge above). The five-corner column is five times the tt figure, so it is an estimate: the slow and fast corners differ somewhat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU s at tt
+     - Runs in CI
+     - CPU minutes in CI, estimate
+   * - rx_wake
+     - 492
+     - 5
+     - 41
+   * - rx_offset
+     - 52 a sample
+     - 50
+     - 43
+   * - rx_noise
+     - 304
+     - 5
+     - 25
+   * - rx_ready
+     - 242
+     - 5
+     - 20
+   * - rx
+     - 206
+     - 5
+     - 17
+   * - rx_s11
+     - 127
+     - 5
+     - 11
+   * - tia_ac
+     - 63
+     - 7 (two in signoff/quetia_crossed.toml)
+     - 7
+   * - tia_loop
+     - 40
+     - 5
+     - 3
+   * - startup
+     - 17
+     - 10 (five more for the planted fault)
+     - 3
+   * - lnta_loop
+     - 3
+     - 5
+     - 0.2
+   * - tia_dc (signoff/quetia_tia.toml)
+     - under 1
+     - 5
+     - under 0.1
+
+mixer_rmix and ota_open are not run by signoff, because no row reads them. `make tables` took 2.5 CPU-minutes, and the layout, extraction, DRC and LVS of the TIA about one.
+
+The whole .ci/run on a clean clone with an empty HOME took 27 min 58 s on 8 cores and 186 CPU-minutes (user 185.1, system 1.2) on 2026-12-20. On 2 cores that is about 93 minutes against CI's limit of 120.

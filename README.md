@@ -16,62 +16,80 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/quetia.toml` of the netlists in this tree: transistors and the kit's resistors and capacitors, simulated as schematics with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout, and the model does not exist yet. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. The TIA was re-sized after that run, for noise and for the crossings of process and passives; until the next whole run its rows stand rechecked only by signoff sim of tia_ac, tia_loop, startup, rx and rx_noise, as the TIA noise budget and Design failures record.
+Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree). Both TIAs are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded back into one device, as the note TIA layout describes. The LNTA, the mixer and the bias tree are still schematics, with junction areas and estimated wire loads on the nets between blocks. The model does not exist yet. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while any of its blocks is undrawn.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| conversion gain, lower of I and Q | at least 22 dB | 24.56 dB (27.72 at tt) | ff_hot | rx | schematic | met |
-| active power | at most 12 mW | 9.77 mW | tt | rx | schematic | met |
-| baseband 3-dB bandwidth | at least 8 MHz | 9.05 MHz (11.14 at tt) | ss_cold | tia_ac | schematic | met |
-| baseband peaking | at most 1 dB | 0.73 dB | ff_cold | tia_ac | schematic | met |
-| output offset, 3 sigma of 50 samples | within 40 mV | 22.2 mV (sigma 7.28 mV) | tt | rx_offset | schematic | met |
-| wake-up | at most 600 ns | 174 ns | ss_hot | rx_wake | schematic | met |
-| power-down current | at most 10 uA | 2.36 uA | ff_hot | rx_wake | schematic | met |
-| TIA differential loop phase margin | at least 45 deg | 61.4 deg | ff_cold | tia_loop | schematic | met |
-| TIA CMFB loop phase margin | at least 45 deg | 75.8 deg | ss_cold | tia_loop | schematic | met |
+| conversion gain, lower of I and Q | at least 22 dB | 24.61 dB (27.66 at tt) | ff_hot | rx | extracted TIA | met |
+| gain over the 4 MHz period ending 600 ns after EN, from power-down (own row) | at least 22 dB | 24.61 dB (27.64 at tt) | ff_hot | rx_ready | extracted TIA | met |
+| active power | at most 12 mW | 10.52 mW | tt | rx | extracted TIA | met |
+| baseband 3-dB bandwidth | at least 8 MHz | 11.73 MHz (14.35 at tt) | ss_cold | tia_ac | extracted TIA | met |
+| baseband peaking | at most 1 dB | 0.64 dB | ff_cold | tia_ac | extracted TIA | met |
+| output offset, 3 sigma of 50 samples | within 40 mV | -16.3 mV (mean -1.7, sigma 4.85 mV) | tt | rx_offset | extracted TIA | met |
+| wake-up | at most 600 ns | 216 ns | ss_cold | rx_wake | extracted TIA | met |
+| power-down current, larger of LO running and LO held low | at most 10 uA | 2.93 uA | ff_hot | rx_wake | extracted TIA | met |
+| TIA differential loop phase margin | at least 45 deg | 66.1 deg | ss_cold | tia_loop | extracted TIA | met |
+| TIA CMFB loop phase margin | at least 45 deg | 62.7 deg | ss_cold | tia_loop | extracted TIA | met |
 | LNTA loop phase margin | at least 45 deg | 133.7 deg | ss_hot | lnta_loop | schematic | met |
 | bias servo phase margin (own row) | at least 45 deg | 61.0 deg | ss_cold | lnta_loop | schematic | met |
-| start-up from forced rail states | at most 1000 ns | 356 ns | ss_cold | startup | schematic | met |
+| start-up from forced rail states | at most 1000 ns | 356 ns | ss_cold | startup | extracted TIA | met |
+| bandwidth and peaking with ff transistors against high passives (own rows, signoff/quetia_crossed.toml) | at least 8 MHz, at most 1 dB | 8.67 MHz, 0.31 dB | ff at 1.98 V, -40 C | tia_ac | extracted TIA | met |
+| TIA output common mode against VCM (own row, signoff/quetia_tia.toml) | at most 50 mV | 20.7 mV | ss_cold | tia_dc | extracted TIA | met |
+| TIA DRC (KLayout and Magic) and LVS (netgen) | zero errors, match | 0, match | | quetia_tia | layout | met |
 | model agreement | within 1 dB | none | | model | model | not built (pending) |
-| noise figure, DSB estimate (stretch) | at most 7 dB | 15.96 dB (12.53 at tt) | ff_hot | rx_noise | schematic, .noise estimate | missed |
-| in-band S11 (stretch) | at most -10 dB | -6.39 dB | ss_hot | rx_s11 | schematic | missed |
+| noise figure, DSB estimate (stretch) | at most 7 dB | 13.26 dB (10.13 at tt, 7.68 at ss_cold) | ff_hot | rx_noise | extracted TIA, .noise estimate | missed |
+| in-band S11 (stretch) | at most -10 dB | -6.10 dB | ss_hot | rx_s11 | extracted TIA | missed |
 
 The same run gave these figures, which no row judges:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| R_MIX per side, ohm | 533 | 578 | 722 | 496 | 410 | tia_ac (mixer source measured in the deck) |
+| wake-up, ns | 179 | 216 | 204 | 163 | 153 | rx_wake |
+| supply current within 2% of final, ns after EN | 315 | 414 | 356 | 245 | 278 | rx_ready |
+| gain 600 ns after EN, dB | 27.64 | 29.48 | 28.02 | 24.61 | 25.90 | rx_ready |
+| power-down current, LO running, uA | -0.19 | 0.39 | 0.06 | 2.75 | 0.05 | rx_wake |
+| power-down current, LO held low, uA | 0.06 | 0.39 | 0.24 | 2.93 | 0.09 | rx_wake |
+| R_MIX per side, ohm | 533 | 578 | 723 | 496 | 410 | tia_ac (mixer source measured in the deck) |
 | I-to-Q conductance g_iq, mS | -0.50 | -0.39 | -0.27 | -0.66 | -1.01 | tia_ac |
-| gain 8 MHz above the LO, dB | 27.41 | 28.23 | 26.70 | 24.88 | 26.05 | rx |
-| gain 8 MHz below the LO, dB | 26.76 | 27.95 | 26.58 | 24.06 | 25.02 | rx |
-| active power, mW | 9.77 | 8.13 | 8.50 | 11.50 | 11.19 | rx |
+| gain 8 MHz above the LO, dB | 27.77 | 29.28 | 27.81 | 24.92 | 26.20 | rx |
+| gain 8 MHz below the LO, dB | 27.08 | 28.75 | 27.41 | 24.22 | 25.33 | rx |
+| active power, mW | 10.52 | 8.71 | 9.14 | 12.40 | 12.05 | rx |
+| TIA differential output noise at 4 MHz, nV/sqrt(Hz) | 43.4 | 38.9 | 45.2 | 46.0 | 40.5 | rx_noise |
 
-On its own, `signoff sim signoff/quetia.toml mixer_rmix --corner tt` measured R_MIX of 532 ohm per side, g_iq of -0.50 mS, an LNTA current of 2.55 mA and LNTA_OUT at 0.92 V (schematic). The plan's budgets held where the table says met. R_MIX came out above the planned 400 to 500 ohm (the LNTA's output resistance times C_M is comparable to one LO phase), which keeps the TIA's noise gain near 3.3 and its offset gain with it, so the TIA was sized on the measured values. The noise figure misses its stretch row mainly through the TIA's first-stage loads, as the TIA noise budget sets out.
+The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.2 dB of the gain from the operating point at every corner, although its supply current, which follows the board DC block's discharge, settles within 2% only 245 to 414 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.40 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI.
+
+CI, the whole .ci/run on a clean clone with an empty HOME, took 27 min 58 s on 8 cores and 186 CPU-minutes (user and system). The note Simulation time lists each bench's share.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make typ` | every bench of the whole receiver at tt, 1.8 V, 27 C, through `signoff sim` |
-| `make check` | the test command that CI runs: builds the device tables, runs the sizing script and the pytest tests, prints signoff/pending, then runs `signoff run` on every configuration in signoff/ |
+| `make typ` | every bench of the whole receiver at tt, 1.8 V, 27 C, through `signoff sim`, with the TIA extracted |
+| `make check` | the test command that CI runs: builds the device tables, runs the pytest tests, prints signoff/pending, draws and extracts the TIA, then runs `signoff run` on every configuration in signoff/ |
 | `make corners`, `make mc` | every bench at the five corners; 50 mismatch samples of rx_offset at tt |
+| `make layout`, `make layout-plot` | draws the I-channel TIA into build/layout/quetia_tia.gds; rewrites doc/tia_layout.png from it |
+| `make pex` | extracts the assembled TIA and its two leaves through signoff (Magic, capacitance only) into build/extracted/, and folds each leaf's fingers into build/folded/, the netlists that the benches simulate |
 | `make tables` | gm/ID, I_D/W, gm/gds and fT tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt under build/tables/ |
-| `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml |
+| `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml (outside CI) |
 | `make plots` | rewrites doc/tia_input_impedance.png from the sizing script (the committed PNG is this target's output) |
+| `make noise-budget` | rx_noise on the schematic at tt and ff_hot with the TIA's noise by device, for the noise budget (outside CI) |
+| `make crossed` | each block's short benches and rx, rx_wake on the schematic at the ten crossings (outside CI) |
 
-`.ci/run` makes a Python venv under build/ from requirements.txt and calls `make check`. It needs `ngspice` 45, the sky130A kit under `$PDK_ROOT` and `signoff`.
+Every target makes the Python venv under build/ from requirements.txt before its first use, so `make typ` works as the first command of a fresh clone. `.ci/run` calls `make check`. It needs `ngspice` 45, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT` and `signoff`.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it is installed on the machine, not kept here. It runs the benches of signoff/quetia.toml at every corner of the specification and holds each figure to the locked limits in signoff/quetia.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, because the items in signoff/pending (the model, the layout and the rows named there) are not built or not met yet.
+`signoff` is a tool that the project needs: it is installed on the machine, not kept here. It runs the benches of signoff/quetia.toml at every corner of the specification and holds each figure to the locked limits in signoff/quetia.limits.toml. signoff/quetia_tia.toml checks the drawn TIA (DRC, LVS, extraction and one row on the TIA alone), and signoff/quetia_crossed.toml holds the two crossings that once missed. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today signoff/quetia.toml ends in SIGNOFF OPEN, because the items in signoff/pending (the model and its row, the proof that the circuit fault moves a model figure, the datasheet and the two stretch rows) are not built or not met yet; the other two configurations end in SIGNOFF PASS.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one block a file: quetia_lnta, quetia_mixer, quetia_tia, quetia_bias, and the top quetia_rx |
+| netlist/ | one block a file: quetia_lnta, quetia_mixer, quetia_bias, the TIA's leaves quetia_tia_ota and quetia_tia_network, their parent quetia_tia, and the top quetia_rx |
 | bench/ | ngspice decks, one a bench, and the shared LO, reference, load and mixer-source fixtures |
-| quetia/ | raw-file reader, sine fit, wake-up search, bench post-processing, device tables, Rauch sizing |
-| tests/ | pytest tests; tests/cases/ holds the small decks that they run; tests/faults/ the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
+| layout/ | the gdstk script that draws the TIA, its plot script, and the leaves' extraction configuration |
+| quetia/ | raw-file reader, sine fit, wake-up and settling search, bench post-processing, device tables, Rauch sizing, finger folding of the extraction |
+| tests/ | pytest tests; tests/cases/ holds the small decks and netlists that they read; tests/faults/ the planted faults |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossed/ | the crossings of process, supply, temperature and passives, outside CI |
+| doc/ | design review, design failures, noise budget, crossed corners, TIA layout, simulation time, plots |
