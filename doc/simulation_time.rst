@@ -42,7 +42,7 @@ Each receiver bench was run once at tt on the schematic with its step capped at 
      - 446 / 366
      - 10 ps
 
-With the LO running in power-down, the supply current is the small difference of leakage and the LO's rectified current, and the 40 ps cap moved it by 0.08 uA. rx_wake therefore keeps 10 ps.
+With the LO running in power-down, the supply current is the small difference of leakage and the LO's rectified current, and the 40 ps cap moved it by 0.08 uA. rx_wake therefore keeps 10 ps. rx_noise, rx_s11 and the mixer source inside tia_ac and tia_loop were not compared and keep 10 ps.
 
 Record length
 -------------
