@@ -123,7 +123,6 @@ if op_reached = 0
   quit 1
 end
 
-
 * LNTA NOISE FACTOR
 * The source resistor is at the corner's temperature, the reference at 290 K. The save list must
 * be cleared first, because .noise saves nothing under one.

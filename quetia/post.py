@@ -178,7 +178,7 @@ def parser():
     wake.add_argument("--lo", type=float, required=True, help="Hz")
     wake.add_argument("--stop", type=float, required=True, help="s")
     wake.add_argument("--ipd-window", type=float, default=200e-9, help="s, just before EN rises")
-    wake.set_defaults(run=receiver_wake)
+    wake.set_defaults(run=receiver_wake, note=IPD_NOTE)
 
     ready = benches.add_parser("rx_ready")
     ready.add_argument("--vavail", type=float, required=True, help="available source voltage of the tone, V")
@@ -206,8 +206,8 @@ def main(argv=None):
     except (OSError, KeyError, ValueError) as error:
         print(f"quetia.post {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    if arguments.bench == "rx_wake":
-        print(IPD_NOTE)
+    if getattr(arguments, "note", None):
+        print(arguments.note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
