@@ -32,10 +32,10 @@ pending:
 tables: $(VENV)
 	$(PYTHON) -m quetia.tables
 
-sizing: $(VENV)
+sizing: pex
 	$(PYTHON) -m quetia.rauch
 
-plots: $(VENV)
+plots: pex
 	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png
 
 # SIMULATION
@@ -54,7 +54,7 @@ noise-budget: $(VENV)
 
 # CROSSINGS
 # Kept out of check. rx_wake goes last, because it is the longest.
-crossed: $(VENV)
+crossed: pex
 	signoff sim crossed/quetia_crossed.toml mixer_rmix ota_open tia_ac tia_loop lnta_loop startup rx rx_wake -j 2 --out build/crossed
 
 # LAYOUT
