@@ -112,4 +112,4 @@ Each bench was timed once at tt with the TIA's folded extraction (`signoff sim`,
 
 mixer_rmix and ota_open are not run by signoff, because no row reads them. `make tables` took 2.5 CPU-minutes, and the layout, extraction, DRC and LVS of the TIA about one.
 
-The whole .ci/run on a clean clone with an empty HOME took 27 min 58 s on 8 cores and 186 CPU-minutes (user 185.1, system 1.2) on 2026-12-20. On 2 cores that is about 93 minutes against CI's limit of 120.
+The whole .ci/run on a clean clone with an empty HOME took 27 min 58 s on 8 cores and 186 CPU-minutes (user 185.1, system 1.2) on 2026-12-20, and 26 min 15 s and 179 CPU-minutes (user 177.9, system 1.2) when run again after small Makefile and post changes, with the same figures. On 2 cores that is about 90 to 93 minutes against CI's limit of 120.
