@@ -44,6 +44,8 @@ let gain = (v(out_p) - v(out_n)) / (v(a_p) - v(a_n))
 let gain_mag = mag(gain)
 let gain_deg = 180 / pi * cph(gain)
 let input_capacitance = imag(-i(vin_p) / v(a_p)) / (2 * pi * frequency)
+set filetype=binary
+write ota_open.raw gain
 meas ac f_u when gain_mag=1 fall=1
 meas ac phase_u find gain_deg at=f_u
 meas ac gain_10mhz find gain_mag at=10e6
