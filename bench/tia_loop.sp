@@ -80,6 +80,9 @@ meas ac phase_dm find loop_deg at=f_dm
 meas ac lg_dm_low find loop_db at=10e3
 let pm_dm_deg = 180 + phase_dm
 set pm_dm = "$&pm_dm_deg"
+* make model reads this curve beside the model's
+set filetype=binary
+write tia_loop_dm.raw loop_db loop_deg
 
 * COMMON-MODE LOOP
 alterparam current_run=0
