@@ -1,6 +1,7 @@
 PYTHON := build/venv/bin/python
 VENV := build/venv/installed
 CONFIG := signoff/quetia.toml
+OSDI := build/model/quetia_model.osdi
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 BENCHES := rx rx_ready rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_noise rx_s11
 
@@ -8,7 +9,7 @@ BENCHES := rx rx_ready rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_
 
 # CI
 # Builds what the benches need, runs the tests, then signoff on every configuration.
-check: tables test pending pex signoff
+check: tables test pending pex $(OSDI) signoff
 
 # PYTHON
 $(VENV): requirements.txt
@@ -74,8 +75,21 @@ pex: layout $(VENV)
 	    $(PYTHON) -m quetia.fold build/extracted/$$cell.spice build/folded/$$cell.spice || exit 1; \
 	done
 
+# MODEL
+# The model bench runs in CI; make model adds the long records on the model at tt and at the corner
+# of lowest transistor gain, beside tia_loop at every corner and rx_sweep at tt (model/records.toml).
+$(OSDI): model/quetia_model.va
+	mkdir -p $(dir $@)
+	openvaf model/quetia_model.va -o $@
+
+model: pex $(OSDI)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5 --out build/model/bench
+	signoff sim $(CONFIG) tia_loop --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/model/tia_loop
+	signoff sim model/records.toml rx_sweep --corner tt --out build/model/rx_sweep
+	$(PYTHON) -m quetia.records
+
 # NOT BUILT YET
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
