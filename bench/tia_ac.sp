@@ -64,6 +64,8 @@ end
 
 * Q LEADING
 ac dec 100 1k 1g
+set filetype=binary
+write tia_ac_lead.raw v(outi_p) v(outi_n)
 let z = db(v(outi_p) - v(outi_n))
 let z_low = z[0]
 meas ac bw_lead when z=z_low-3 fall=1

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from quetia import rawfile
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/quetia.toml"
 CROSSED = "crossed/quetia_crossed.toml"
@@ -285,7 +287,7 @@ def plot_input_impedance(network, corners, path):
     import matplotlib.pyplot as plt
 
     frequency = np.logspace(4, 9, 300)
-    figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=90)
+    figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
     colours = ("black", "tab:purple", "tab:blue", "tab:orange", "tab:red")
     for (name, corner), colour in zip(corners.items(), colours):
         axis.loglog(frequency, np.abs(input_impedance_network(frequency, network, corner)),
@@ -299,6 +301,58 @@ def plot_input_impedance(network, corners, path):
     axis.set_title("Rauch TIA input impedance, one side", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=6, ncol=2, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# TRANSFER
+
+def transimpedance_formula(frequency, network, corner):
+    """The second-order response with R_MIX at X and an ideal amplifier, OUT over the current into X."""
+    net = at_corner(network, corner)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    c_in = net.c_in + C_SWITCH
+    damping = s * net.c_f * (net.r_f + net.r_in + net.r_f * net.r_in / corner.r_mix)
+    return -net.r_f / (1 + damping + s**2 * net.r_in * c_in * net.r_f * net.c_f)
+
+
+def measured_transfer(path):
+    """Frequency and differential transimpedance of tia_ac's Q-leading run, 1 A into the pair."""
+    try:
+        plot = rawfile.read_plot(path, "ac")
+    except rawfile.RawFileError as error:
+        raise InputError(str(error)) from None
+    if plot.variables[0] != "frequency" or "v(outi_p)" not in plot or "v(outi_n)" not in plot:
+        raise InputError(f"{path}: no frequency, v(outi_p) and v(outi_n)")
+    return np.abs(plot.scale), plot["v(outi_p)"] - plot["v(outi_n)"]
+
+
+def plot_transfer(network, corners, path, measured):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequency = np.logspace(4, 9, 300)
+    figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    colours = ("black", "tab:purple", "tab:blue", "tab:orange", "tab:red")
+    # the half circuit carries 1 A into X_P and out of X_N, so the differential output is twice OUT
+    for (name, corner), colour in zip(corners.items(), colours):
+        axis.semilogx(frequency, 20 * np.log10(2 * np.abs(transimpedance(frequency, network, corner, +1))),
+                      color=colour, label=f"network with A(s), {name}")
+        axis.semilogx(frequency, 20 * np.log10(2 * np.abs(transimpedance_formula(frequency, network, corner))),
+                      color=colour, linestyle="--", label=f"second-order formula, {name}")
+    measured_frequency, response = measured
+    shown = slice(None, None, 10)
+    axis.semilogx(measured_frequency[shown], 20 * np.log10(np.abs(response[shown])), linestyle="none",
+                  marker="o", markersize=2.5, color="black", label="tia_ac, extracted TIA, tt")
+    axis.set_xlim(1e5, 3e8)
+    axis.set_ylim(35, 72)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|v(OUT_P) - v(OUT_N)| / i(X) (dB ohm)")
+    axis.set_title("Rauch TIA transimpedance, Q leading, mixer source in place", fontsize=10)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -414,6 +468,8 @@ def main(argv=None):
                         help="R_IN as this many unit strips in series")
     parser.add_argument("--jobs", type=int, default=2, choices=range(1, 5), help="corners simulated at a time")
     parser.add_argument("--plot", metavar="PATH", help="write the input impedance plot as PNG")
+    parser.add_argument("--transfer-plot", metavar="PATH",
+                        help="write the transimpedance plot as PNG, with tia_ac's extracted TIA at tt")
     args = parser.parse_args(argv)
 
     print("inputs:")
@@ -454,6 +510,14 @@ def main(argv=None):
     if args.plot:
         plot_input_impedance(sized, {name: corners[name] for name in LOCKED}, args.plot)
         print(f"wrote {args.plot}")
+    if args.transfer_plot:
+        try:
+            run_bench("tia_ac", "tt")
+            measured = measured_transfer(ROOT / "build/sizing/tia_ac_tt/spec/tia_ac/tt/tia_ac_lead.raw")
+        except InputError as error:
+            raise SystemExit(f"python -m quetia.rauch: {error}") from None
+        plot_transfer(sized, {name: corners[name] for name in LOCKED}, args.transfer_plot, measured)
+        print(f"wrote {args.transfer_plot}")
 
 
 if __name__ == "__main__":

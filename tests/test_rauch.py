@@ -210,3 +210,47 @@ def test_drawn_network_names_the_strips():
     assert layout["R_F"].startswith("2 x ")
     assert layout["R_IN"].startswith("1 x ")
     assert built.c_f == pytest.approx(4.26e-12, rel=0.03)
+
+
+# TRANSFER
+
+def test_transfer_formula_matches_the_network_with_an_ideal_amplifier():
+    corner = ideal_corner(r_mix=500.0)
+    frequency = np.logspace(4, 8, 41)
+    formula = rauch.transimpedance_formula(frequency, NETWORK, corner)
+    np.testing.assert_allclose(formula, rauch.transimpedance(frequency, NETWORK, corner, +1), rtol=1e-5)
+    assert formula[0].real == pytest.approx(-1200.0, rel=1e-4)
+
+    zeta, f_n = rauch.damping_and_natural_frequency(NETWORK, corner)
+    at_natural = rauch.transimpedance_formula([f_n], NETWORK, corner)[0]
+    assert at_natural.real == pytest.approx(0.0, abs=1e-6)
+    assert abs(at_natural) == pytest.approx(1200.0 / (2 * zeta), rel=1e-6)
+
+
+def ac_raw(path, frequency, outi_p, outi_n):
+    names = ["frequency", "v(outi_p)", "v(outi_n)"]
+    header = ["Title: test", "Date: today", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 3",
+              f"No. Points: {len(frequency)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    header.append("Binary:")
+    table = np.column_stack([np.asarray(frequency, dtype=complex), outi_p, outi_n]).astype("<c16")
+    path.write_bytes(("\n".join(header) + "\n").encode() + table.tobytes())
+    return path
+
+
+def test_measured_transfer_is_the_differential_output(tmp_path):
+    frequency = np.array([1e3, 1e6, 1e7])
+    outi_p = np.array([-1200.0, -1190.0 + 5j, -600.0 - 700j])
+    path = ac_raw(tmp_path / "tia_ac_lead.raw", frequency, outi_p, -outi_p)
+    read_frequency, response = rauch.measured_transfer(path)
+    np.testing.assert_allclose(read_frequency, frequency)
+    np.testing.assert_allclose(response, 2 * outi_p)
+
+
+def test_missing_or_truncated_transfer_fails(tmp_path):
+    with pytest.raises(rauch.InputError):
+        rauch.measured_transfer(tmp_path / "absent.raw")
+    path = ac_raw(tmp_path / "tia_ac_lead.raw", [1e3, 1e6], np.ones(2), np.zeros(2))
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(rauch.InputError, match="truncated"):
+        rauch.measured_transfer(path)

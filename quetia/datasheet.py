@@ -1,0 +1,534 @@
+import argparse
+import csv
+import datetime
+import fnmatch
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATIONS = ("quetia", "quetia_tia", "quetia_crossed")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+RECORDS_HEADER = ["name", "corner", "value", "unit", "source"]
+NETLISTS = {"schematic", "layout"}
+TYPICAL = "tt"
+MODEL_BENCH = "model"
+MODEL_ROW = "model_agreement"
+NOISE_ROW = "noise_figure"
+BLOCKS = {"quetia_tia_ota": "TIA", "quetia_tia_network": "TIA", "quetia_tia": "TIA", "quetia_lnta": "LNTA",
+          "quetia_mixer": "mixer", "quetia_bias": "bias"}
+EXTRACTED_LINE = re.compile(r"^\* (\S+), extracted\b")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# DESIGN
+# The pins follow the ports of quetia_rx, which main() compares with the netlist.
+
+PINS = [
+    ("VDD, VSS", "supply", "1.62 to 1.98 V", "one supply, no second domain"),
+    ("RFIN", "input", "DC at the LNTA's self-bias, 0.5 to 1.3 V",
+     "50 ohm source through the board's DC block (100 pF in the benches)"),
+    ("LO0, LO90, LO180, LO270", "input", "0 to VDD", "25% non-overlapping; LO0 drives OUTI_P's switch"),
+    ("EN", "input", "0 to VDD", "high is active, low is power-down"),
+    ("IREF", "input", "10 uA sunk", "the chip's reference current; opened by a series switch in power-down"),
+    ("OUTI_P, OUTI_N, OUTQ_P, OUTQ_N", "output", "CM 0.5 V", "drive the next stage, 2 pF and 20 kohm each in the benches"),
+]
+
+INTRODUCTION = """\
+Quetia is the receive baseband of an 860 to 960 MHz metering radio, as SKY130 analog IP. An inverter LNTA with \
+shunt feedback turns the antenna voltage into an RF current, a 25% four-phase passive mixer steers that current \
+into I and Q, and two fully differential Rauch TIAs turn it into baseband voltages. The receiver is duty-cycled: it \
+gives at least 22 dB of conversion gain within 600 ns of EN and draws almost nothing when EN is low. It runs from \
+one supply of 1.62 to 1.98 V over -40 to 85 C.
+"""
+
+DIAGRAM = """\
+            +------- R_FB -------+
+            |                    |
+RFIN ---+---+--- MP gate         |                 +-- S0   (LO0)   --> X_IP --+
+        |                        +-- LNTA_OUT --C_M--RF --+-- S180 (LO180) --> X_IN --+-- quetia_tia I --> OUTI_P, OUTI_N
+        +-- C_G --- MN gate                        +-- S90  (LO90)  --> X_QP --+
+                      |                            +-- S270 (LO270) --> X_QN --+-- quetia_tia Q --> OUTQ_P, OUTQ_N
+                     R_B
+                      |
+IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
+"""
+
+NOISE_NOTE = """\
+The noise figure is an estimate from .noise of the time-averaged mixer equivalent (bench rx_noise), because \
+ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch row and gates nothing.
+"""
+
+# (file in doc/, caption); a missing file is written down as not there
+CURVES = [
+    ("wake_up.png", "Wake-up at tt: rx_wake's output common mode and differential after EN, and rx_ready's "
+     "differential output with its 4 MHz tone, from the raw files of the last signoff run of quetia "
+     "(schematic LNTA, mixer and bias, extracted TIA)."),
+    ("tia_transfer.png", "The Rauch TIA's transimpedance: the network with the OTA's A(s) and the second-order "
+     "formula at the five corners, from the sizing script (make plots), whose OTA and mixer figures come from "
+     "ota_open and mixer_rmix on the extracted TIA, with tia_ac's extracted TIA at tt."),
+    ("tia_input_impedance.png", "The Rauch TIA's input impedance against its formula at the five corners, from the "
+     "sizing script (make plots), with the OTA and mixer figures of ota_open and mixer_rmix on the extracted TIA."),
+    ("tia_layout.png", "The drawn I-channel TIA (make layout-plot), OTA on the left and Rauch network on the right."),
+    ("model_im3.png", "Two-tone IM3 across the band, from the model (make model)."),
+    ("model_loop_gain.png", "The TIA's loop gain from the model beside tia_loop's transistors (make model)."),
+    ("gain_frequency.png", "Conversion gain against baseband frequency, model and transistors (make model)."),
+]
+
+
+# INPUTS
+
+@dataclass
+class Spec:
+    name: str
+    about: str
+    figure: str
+    unit: str
+    low: float = None
+    high: float = None
+    stretch: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    def limit(self):
+        parts = []
+        if self.low is not None:
+            parts.append(f"at least {number(self.low)}")
+        if self.high is not None:
+            parts.append(f"at most {number(self.high)}")
+        return f"{', '.join(parts)} {self.unit}"
+
+
+@dataclass
+class Configuration:
+    name: str
+    corners: dict  # name to its [[corner]] table
+    specs: dict  # name to Spec
+    cells: list
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+    @property
+    def corner(self):
+        return self.where.split(",")[0].strip()
+
+
+@dataclass
+class Run:
+    configuration: Configuration
+    date: str
+    values: list
+    statuses: dict  # row name to the table's status
+    sources: dict = field(default_factory=dict)  # bench to source
+
+    @property
+    def name(self):
+        return self.configuration.name
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_configuration(path, root=ROOT):
+    """Corners and rows of a signoff configuration and the files that it includes."""
+    path = Path(path)
+    main = read_toml(path)
+    tables = [read_toml(root / main["include"]), main] if "include" in main else [main]
+    corners = {}
+    specs = {}
+    for table in tables:
+        for corner in table.get("corner", []):
+            corners[corner["name"]] = corner
+        for row in table.get("spec", []):
+            if "min" not in row and "max" not in row:
+                raise DatasheetError(f"{path}: row {row['name']} has no limit")
+            specs[row["name"]] = Spec(name=row["name"], about=row.get("about", row["name"]), figure=row["figure"],
+                                      unit=row.get("unit", ""), low=row.get("min"), high=row.get("max"),
+                                      stretch=row.get("stretch", False))
+    name = main.get("name", path.name.removesuffix(".toml"))
+    cells = main.get("library", {}).get("cells", [])
+    return Configuration(name=name, corners=corners, specs=specs, cells=[cells] if isinstance(cells, str) else cells)
+
+
+def read_table(path):
+    """Row text to status, from the table.md that signoff writes beside values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or cells(lines[0]) != TABLE_HEADER or set(lines[1].replace("|", "").strip()) != {"-"}:
+        raise DatasheetError(f"{path}: not a table with the columns {', '.join(TABLE_HEADER)}")
+    statuses = {}
+    for line in lines[2:]:
+        row = cells(line)
+        if not line.startswith("|") or len(row) != len(TABLE_HEADER) or not row[0] or not row[-1]:
+            raise DatasheetError(f"{path}: garbled line {line!r}")
+        if row[0] in statuses:
+            raise DatasheetError(f"{path}: row {row[0]!r} appears twice")
+        statuses[row[0]] = row[-1]
+    return statuses
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    with open(path, newline="") as file:
+        rows = list(csv.reader(file))
+    if not rows or rows[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: expected the columns {','.join(VALUES_HEADER)}")
+    values = []
+    for line, row in enumerate(rows[1:], start=2):
+        if len(row) != len(VALUES_HEADER) or not row[0] or not row[1]:
+            raise DatasheetError(f"{path}:{line}: garbled line {','.join(row)!r}")
+        try:
+            value = float(row[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or row[4] not in NETLISTS:
+            raise DatasheetError(f"{path}:{line}: garbled line {','.join(row)!r}")
+        values.append(Value(row=row[0], where=row[1], value=value, unit=row[3], netlist=row[4]))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def bench_source(spec_folder, bench, cells):
+    """Which of the cells a bench simulated as extracted layout, from the cells.spice of its runs."""
+    files = sorted(Path(spec_folder, bench).glob("**/cells.spice"))
+    if not files:
+        raise DatasheetError(f"{spec_folder}/{bench}: no cells.spice, so the source of its figures is unknown")
+    sources = set()
+    for path in files:
+        extracted, schematic = set(), set()
+        lines = path.read_text().splitlines()
+        if not lines or not lines[0].startswith("* The cells of bench"):
+            raise DatasheetError(f"{path}: not the cells of a bench")
+        for line in lines[1:]:
+            match = EXTRACTED_LINE.match(line)
+            if match:
+                extracted.add(BLOCKS.get(match[1], match[1]))
+            elif line.startswith("* ") and line[2:] in cells:
+                schematic.add(BLOCKS.get(line[2:], line[2:]))
+        if not extracted:
+            sources.add("schematic")
+        elif schematic - extracted:
+            sources.add(f"schematic, extracted {', '.join(sorted(extracted))}")
+        else:
+            sources.add("extracted layout")
+    if len(sources) != 1:
+        raise DatasheetError(f"{spec_folder}/{bench}: runs on different netlists ({'; '.join(sorted(sources))})")
+    return sources.pop()
+
+
+def read_run(folder, configuration):
+    """The last signoff run of one configuration, from folder/NAME/spec."""
+    spec_folder = Path(folder) / configuration.name / "spec"
+    values_path = spec_folder / "values.csv"
+    values = read_values(values_path)
+    table = read_table(spec_folder / "table.md")
+    statuses = {}
+    sources = {}
+    for value in values:
+        spec = configuration.specs.get(value.row)
+        if spec is None:
+            raise DatasheetError(f"{values_path}: row {value.row} is not a row of configuration {configuration.name}")
+        if spec.about not in table:
+            raise DatasheetError(f"{spec_folder / 'table.md'}: no row for {value.row} ({spec.about!r})")
+        if value.unit != spec.unit:
+            raise DatasheetError(f"{values_path}: row {value.row} in {value.unit!r}, the configuration says {spec.unit!r}")
+        statuses[value.row] = table[spec.about]
+        if value.netlist == "layout":
+            sources[spec.bench] = "extracted layout"
+        elif spec.bench == MODEL_BENCH:
+            sources[spec.bench] = "model"
+        elif spec.bench not in sources:
+            sources[spec.bench] = bench_source(spec_folder, spec.bench, configuration.cells)
+    for spec in configuration.specs.values():
+        if spec.name not in statuses and spec.about in table:
+            statuses[spec.name] = table[spec.about]
+    date = datetime.date.fromtimestamp(values_path.stat().st_mtime).isoformat()
+    return Run(configuration=configuration, date=date, values=values, statuses=statuses, sources=sources)
+
+
+def read_pending(path):
+    """(key, reason) for each line of signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    items = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path}: line without a reason: {line!r}")
+        items.append((key, reason.strip()))
+    return items
+
+
+def read_records(path):
+    """(generator, rows) of the model's records, or None when make model has not written them."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#") or not lines[0].lstrip("# ").strip():
+        raise DatasheetError(f"{path}: the first line must be a comment naming the generator")
+    rows = list(csv.reader(lines[1:]))
+    if not rows or rows[0] != RECORDS_HEADER:
+        raise DatasheetError(f"{path}: expected the columns {','.join(RECORDS_HEADER)}")
+    records = []
+    for line, row in enumerate(rows[1:], start=3):
+        if len(row) != len(RECORDS_HEADER) or not row[0] or not row[1] or not row[4]:
+            raise DatasheetError(f"{path}:{line}: garbled line {','.join(row)!r}")
+        try:
+            value = float(row[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{line}: garbled value {row[2]!r}")
+        records.append((row[0], row[1], value, row[3], row[4]))
+    if not records:
+        raise DatasheetError(f"{path}: no records")
+    return lines[0].lstrip("# ").strip(), records
+
+
+def subcircuit_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:]
+    raise DatasheetError(f"{path}: no subcircuit {name}")
+
+
+def check_pins(ports):
+    listed = [pin.strip() for names, *_ in PINS for pin in names.split(",")]
+    if sorted(listed) != sorted(ports):
+        raise DatasheetError(f"the pin table lists {', '.join(listed)}, quetia_rx has {', '.join(ports)}")
+
+
+# FIGURES
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def margin(spec, value):
+    margins = []
+    if spec.low is not None:
+        margins.append(value - spec.low)
+    if spec.high is not None:
+        margins.append(spec.high - value)
+    return min(margins)
+
+
+def least(values):
+    return min(values, key=lambda value: value.value)
+
+
+def worst(spec, values):
+    """The value nearest its limit or furthest beyond it; the first of equals."""
+    return min(values, key=lambda value: margin(spec, value.value))
+
+
+def typical(values):
+    found = sorted(value.value for value in values if value.corner == TYPICAL)
+    if not found:
+        return "not run at tt"
+    if len(found) == 1:
+        return number(found[0])
+    return f"{number(found[0])} to {number(found[-1])}"
+
+
+def pending_for(items, configuration, row):
+    """Reasons of the pending lines whose key names this row, with * matching as signoff does."""
+    reasons = []
+    for key, reason in items:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(configuration, parts[0]) \
+                and fnmatch.fnmatchcase(row, parts[2]):
+            reasons.append(reason)
+    return reasons
+
+
+# DOCUMENT
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell).replace("|", "/") for cell in row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def results_rows(runs, pending):
+    rows = []
+    for run in runs:
+        for spec in run.configuration.specs.values():
+            values = [value for value in run.values if value.row == spec.name]
+            reasons = pending_for(pending, run.name, spec.name)
+            status = run.statuses.get(spec.name, "not run")
+            if reasons:
+                status += "; pending: " + "; ".join(reasons)
+            about = spec.about + (" (stretch)" if spec.stretch else "")
+            if not values:
+                rows.append([about, spec.limit(), "not run", "not run", "not run", "", "", f"{run.name}, {run.date}",
+                             status])
+                continue
+            low, bad = least(values), worst(spec, values)
+            rows.append([about, spec.limit(), number(low.value), typical(values), number(bad.value), bad.where,
+                         source_of(run, spec), f"{run.name}, {run.date}", status])
+    return rows
+
+
+def source_of(run, spec):
+    return run.sources[spec.bench]
+
+
+def unmet_rows(runs, pending):
+    rows = []
+    for run in runs:
+        for spec in run.configuration.specs.values():
+            status = run.statuses.get(spec.name, "not run")
+            if (status == "not run" or not status.startswith("met")) and not pending_for(pending, run.name, spec.name):
+                rows.append([f"{run.name}:spec:{spec.name}", f"{status} in the last run"])
+    rows += [[key, reason] for key, reason in pending]
+    return rows
+
+
+def corner_rows(runs):
+    rows = []
+    for run in runs:
+        run_corners = {value.corner for value in run.values}
+        for name, corner in run.configuration.corners.items():
+            passives = corner.get("res", "typical")
+            if corner.get("cap", passives) != passives:
+                passives = f"res {passives}, cap {corner['cap']}"
+            state = f"{run.name}, {run.date}" if name in run_corners else "not run"
+            rows.append([name, corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C", passives,
+                         run.name, state])
+    return rows
+
+
+def model_section(runs):
+    run = next((run for run in runs if MODEL_ROW in run.configuration.specs), None)
+    if run is None:
+        return "No configuration holds the model agreement row.\n"
+    values = [value for value in run.values if value.row == MODEL_ROW]
+    spec = run.configuration.specs[MODEL_ROW]
+    text = (f"The model's conversion gain less the transistors', at each corner, from row {MODEL_ROW} "
+            f"(figure {spec.figure}) of configuration {run.name}; the limit is {spec.limit()}.\n\n")
+    if not values:
+        return text + (f"The model bench has not run in the last run of {run.name} ({run.date}), so there is no "
+                       "model agreement figure yet.\n")
+    return text + table(["Corner", f"Gain error ({spec.unit})", "Run"],
+                        [[value.where, number(value.value), f"{run.name}, {run.date}"] for value in values])
+
+
+def records_section(records, path):
+    if records is None:
+        return (f"The model's records ({path.name}) are not there: make model has not run, so the two-tone IM3, "
+                "the loop-gain curve and the gain against frequency are not run.\n")
+    generator, rows = records
+    return (f"From {path.name} ({generator}).\n\n"
+            + table(["Record", "Corner", "Value", "Unit", "Source"],
+                    [[name, corner, number(value), unit, source] for name, corner, value, unit, source in rows]))
+
+
+def curves_section(folder):
+    parts = []
+    for name, caption in CURVES:
+        if (folder / name).is_file():
+            parts.append(f"![{name}]({name})\n\n{caption}\n")
+        else:
+            parts.append(f"*{name} is not there.* {caption}\n")
+    return "\n".join(parts)
+
+
+def render(runs, pending, records, records_path, output_folder):
+    sections = [
+        "<!-- Generated by `make datasheet` (python -m quetia.datasheet, quetia/datasheet.py); edits are lost. -->",
+        "# Quetia datasheet\n",
+        INTRODUCTION,
+        "## Block diagram\n",
+        "```\n" + DIAGRAM + "```\n",
+        "## Pins\n",
+        table(["Pin", "Direction", "Level", "Notes"], PINS),
+        "## Operating conditions\n",
+        "Supply 1.62 to 1.98 V, temperature -40 to 85 C. Slow corners take high resistor and capacitor values and "
+        "fast corners low ones. The corners below are those of each configuration, with the run that covered them.\n",
+        table(["Corner", "Process", "VDD", "Temperature", "Passives", "Configuration", "Run"], corner_rows(runs)),
+        "## Results\n",
+        "Least, typical and worst are over the corners of the run named in each row, and worst is the figure "
+        "nearest its limit or furthest beyond it. Source says what the run simulated, as the netlists of each "
+        "bench's run show: schematic, extracted layout (Magic, capacitance only, each transistor's fingers folded "
+        "into one device) or model. Status is signoff's, which calls a receiver row \"on the schematic\" while any "
+        "of its blocks is undrawn. A row with no figure was not run in that configuration's last run.\n",
+        table(["Row", "Limit", "Least", "Typical (tt)", "Worst", "Worst at", "Source", "Run", "Status"],
+              results_rows(runs, pending)),
+        NOISE_NOTE,
+        "## Model agreement\n",
+        model_section(runs),
+        "## Model records\n",
+        records_section(records, records_path),
+        "## Curves\n",
+        curves_section(output_folder),
+        "## Unmet and pending\n",
+        "Every item of signoff/pending, and every row not met or not run in its last run.\n",
+        table(["Item", "Reason"], unmet_rows(runs, pending)),
+    ]
+    return "\n".join(sections)
+
+
+def build(runs_folder, pending_path, records_path, output, configurations=None, netlist=None, root=ROOT):
+    configurations = configurations or [root / "signoff" / f"{name}.toml" for name in CONFIGURATIONS]
+    check_pins(subcircuit_ports(netlist or root / "netlist" / "quetia_rx.spice", "quetia_rx"))
+    runs = [read_run(runs_folder, read_configuration(path, root)) for path in configurations]
+    text = render(runs, read_pending(pending_path), read_records(records_path), Path(records_path),
+                  Path(output).parent)
+    Path(output).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m quetia.datasheet")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder of the signoff runs, each NAME/spec/values.csv and table.md")
+    parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
+    parser.add_argument("--records", type=Path, default=ROOT / "doc" / "model_records.csv")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    args = parser.parse_args(argv)
+    try:
+        build(args.runs, args.pending, args.records, args.output)
+    except DatasheetError as error:
+        sys.exit(f"python -m quetia.datasheet: {error}")
+    print(f"wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()
