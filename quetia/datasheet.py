@@ -2,6 +2,7 @@ import argparse
 import csv
 import datetime
 import fnmatch
+import json
 import math
 import re
 import sys
@@ -69,8 +70,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient. 
 # (file in doc/, caption); a missing file is written down as not there
 CURVES = [
     ("wake_up.png", "Wake-up at tt: rx_wake's output common mode and differential after EN, and rx_ready's "
-     "differential output with its 4 MHz tone, from the raw files of the last signoff run of quetia "
-     "(schematic LNTA, mixer and bias, extracted TIA)."),
+     "differential output with its 4 MHz tone, from the raw files that the last run of quetia left in "
+     "build/signoff (make datasheet). The title names the run's date and netlists."),
     ("tia_transfer.png", "The Rauch TIA's transimpedance: the network with the OTA's A(s) and the second-order "
      "formula at the five corners, from the sizing script (make plots), whose OTA and mixer figures come from "
      "ota_open and mixer_rmix on the extracted TIA, with tia_ac's extracted TIA at tt."),
@@ -136,6 +137,7 @@ class Run:
     values: list
     statuses: dict  # row name to the table's status
     sources: dict = field(default_factory=dict)  # bench to source
+    report: dict = None  # verdict and checks of a signoff run; None for signoff sim
 
     @property
     def name(self):
@@ -275,7 +277,27 @@ def read_run(folder, configuration):
         if spec.name not in statuses and spec.about in table:
             statuses[spec.name] = table[spec.about]
     date = datetime.date.fromtimestamp(values_path.stat().st_mtime).isoformat()
-    return Run(configuration=configuration, date=date, values=values, statuses=statuses, sources=sources)
+    return Run(configuration=configuration, date=date, values=values, statuses=statuses, sources=sources,
+               report=read_report(Path(folder) / configuration.name / "report.json"))
+
+
+def read_report(path):
+    """Verdict, check statuses and checks not run of a signoff run; None where signoff sim wrote the folder.
+
+    signoff sim empties its folder and writes no report.json, so one that is there belongs to these values.
+    """
+    if not path.exists():
+        return None
+    try:
+        report = json.loads(path.read_text())
+        checks = {name: check["status"] for name, check in report["checks"].items()}
+        not_run = list(report.get("not_run", []))
+        verdict = report["verdict"]
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise DatasheetError(f"{path}: not a signoff report with a verdict and checks") from None
+    if not isinstance(verdict, str) or not all(isinstance(status, str) for status in checks.values()):
+        raise DatasheetError(f"{path}: not a signoff report with a verdict and checks")
+    return {"verdict": verdict, "checks": checks, "not_run": not_run}
 
 
 def read_pending(path):
@@ -422,6 +444,20 @@ def unmet_rows(runs, pending):
     return rows
 
 
+def run_rows(runs):
+    rows = []
+    for run in runs:
+        if run.report is None:
+            rows.append([run.name, run.date, "signoff sim, not a sign-off", "none",
+                         "the spec rows of the benches that it ran"])
+            continue
+        checks = [f"{name} {status}" for name, status in run.report["checks"].items()]
+        if run.report["not_run"]:
+            checks.append("not run: " + ", ".join(run.report["not_run"]))
+        rows.append([run.name, run.date, "signoff run", f"SIGNOFF {run.report['verdict']}", "; ".join(checks)])
+    return rows
+
+
 def corner_rows(runs):
     rows = []
     for run in runs:
@@ -484,6 +520,10 @@ def render(runs, pending, records, records_path, output_folder):
         "Supply 1.62 to 1.98 V, temperature -40 to 85 C. Slow corners take high resistor and capacitor values and "
         "fast corners low ones. The corners below are those of each configuration, with the run that covered them.\n",
         table(["Corner", "Process", "VDD", "Temperature", "Passives", "Configuration", "Run"], corner_rows(runs)),
+        "## Runs\n",
+        "The figures below come from the last run of each configuration, found under build/signoff. Only a "
+        "signoff run, whole, signs off; a folder that signoff sim wrote holds only the benches that it ran.\n",
+        table(["Configuration", "Values of", "Made by", "Verdict", "Checks"], run_rows(runs)),
         "## Results\n",
         "Least, typical and worst are over the corners of the run named in each row, and worst is the figure "
         "nearest its limit or furthest beyond it. Source says what the run simulated, as the netlists of each "

@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import pytest
@@ -204,3 +205,23 @@ def test_source_from_the_cells_of_each_run(tmp_path):
     cells_file(tmp_path / "b" / "ff_hot", "* quetia_tia_ota, extracted by the project", "* quetia_lnta")
     with pytest.raises(DatasheetError, match="different netlists"):
         datasheet.bench_source(tmp_path, "b", CELLS)
+
+
+# RUNS
+
+REPORT = {"version": "1.6c", "name": "quetia", "verdict": "OPEN", "not_run": [],
+          "checks": {"spec": {"status": "fail", "items": []}, "faults": {"status": "pass", "items": []}}}
+
+
+def test_signoff_run_gives_its_verdict(runs, tmp_path):
+    assert "| quetia | 20" in build(runs, tmp_path) and "signoff sim, not a sign-off" in build(runs, tmp_path)
+    (runs / "quetia" / "report.json").write_text(json.dumps(REPORT))
+    text = build(runs, tmp_path)
+    assert "| signoff run | SIGNOFF OPEN | spec fail; faults pass |" in text
+
+
+@pytest.mark.parametrize("text", ["{", json.dumps({"verdict": "OPEN"}), json.dumps({**REPORT, "verdict": 1})])
+def test_garbled_report_fails(runs, tmp_path, text):
+    (runs / "quetia" / "report.json").write_text(text)
+    with pytest.raises(DatasheetError, match="not a signoff report"):
+        build(runs, tmp_path)

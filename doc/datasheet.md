@@ -47,6 +47,16 @@ Supply 1.62 to 1.98 V, temperature -40 to 85 C. Slow corners take high resistor 
 | ff_passives_high_cold | ff | 1.98 V | -40 C | high | quetia_crossed | quetia_crossed, 2026-12-20 |
 | ff_passives_high_hot | ff | 1.98 V | 85 C | high | quetia_crossed | quetia_crossed, 2026-12-20 |
 
+## Runs
+
+The figures below come from the last run of each configuration, found under build/signoff. Only a signoff run, whole, signs off; a folder that signoff sim wrote holds only the benches that it ran.
+
+| Configuration | Values of | Made by | Verdict | Checks |
+|---|---|---|---|---|
+| quetia | 2026-12-20 | signoff sim, not a sign-off | none | the spec rows of the benches that it ran |
+| quetia_tia | 2026-12-20 | signoff run | SIGNOFF PARTIAL | spec pass; not run: lock, drc, lvs, pex, lef, rebuilt, goals, faults |
+| quetia_crossed | 2026-12-20 | signoff sim, not a sign-off | none | the spec rows of the benches that it ran |
+
 ## Results
 
 Least, typical and worst are over the corners of the run named in each row, and worst is the figure nearest its limit or furthest beyond it. Source says what the run simulated, as the netlists of each bench's run show: schematic, extracted layout (Magic, capacitance only, each transistor's fingers folded into one device) or model. Status is signoff's, which calls a receiver row "on the schematic" while any of its blocks is undrawn. A row with no figure was not run in that configuration's last run.
@@ -90,7 +100,7 @@ The model's records (model_records.csv) are not there: make model has not run, s
 
 ![wake_up.png](wake_up.png)
 
-Wake-up at tt: rx_wake's output common mode and differential after EN, and rx_ready's differential output with its 4 MHz tone, from the raw files of the last signoff run of quetia (schematic LNTA, mixer and bias, extracted TIA).
+Wake-up at tt: rx_wake's output common mode and differential after EN, and rx_ready's differential output with its 4 MHz tone, from the raw files that the last run of quetia left in build/signoff (make datasheet). The title names the run's date and netlists.
 
 ![tia_transfer.png](tia_transfer.png)
 
