@@ -19,7 +19,6 @@ NETLISTS = {"schematic", "layout"}
 TYPICAL = "tt"
 MODEL_BENCH = "model"
 MODEL_ROW = "model_agreement"
-NOISE_ROW = "noise_figure"
 BLOCKS = {"quetia_tia_ota": "TIA", "quetia_tia_network": "TIA", "quetia_tia": "TIA", "quetia_lnta": "LNTA",
           "quetia_mixer": "mixer", "quetia_bias": "bias"}
 EXTRACTED_LINE = re.compile(r"^\* (\S+), extracted\b")
@@ -30,7 +29,7 @@ class DatasheetError(RuntimeError):
 
 
 # DESIGN
-# The pins follow the ports of quetia_rx, which main() compares with the netlist.
+# build() holds the pins to the ports of quetia_rx in its netlist.
 
 PINS = [
     ("VDD, VSS", "supply", "1.62 to 1.98 V", "one supply, no second domain"),
@@ -425,12 +424,8 @@ def results_rows(runs, pending):
                 continue
             low, bad = least(values), worst(spec, values)
             rows.append([about, spec.limit(), number(low.value), typical(values), number(bad.value), bad.where,
-                         source_of(run, spec), f"{run.name}, {run.date}", status])
+                         run.sources[spec.bench], f"{run.name}, {run.date}", status])
     return rows
-
-
-def source_of(run, spec):
-    return run.sources[spec.bench]
 
 
 def unmet_rows(runs, pending):
