@@ -4,7 +4,6 @@ import shlex
 import sys
 from pathlib import Path
 
-
 from quetia import datasheet, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
