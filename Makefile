@@ -37,7 +37,7 @@ sizing: pex
 	$(PYTHON) -m quetia.rauch
 
 plots: pex
-	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png
+	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png --transfer-plot doc/tia_transfer.png
 
 # SIMULATION
 typ: CORNERS := tt
@@ -88,9 +88,14 @@ model: pex $(OSDI)
 	signoff sim model/records.toml rx_sweep --corner tt --out build/model/rx_sweep
 	$(PYTHON) -m quetia.records
 
-# NOT BUILT YET
-datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# DATASHEET
+# Reads the last run of each configuration under RUNS (make check leaves them there), signoff/pending
+# and doc/model_records.csv from make model.
+RUNS := build/signoff
+
+datasheet: $(VENV)
+	$(PYTHON) -m quetia.wake_plot --spec $(RUNS)/quetia/spec
+	$(PYTHON) -m quetia.datasheet --runs $(RUNS)
 
 clean:
 	rm -rf build/signoff build/tables

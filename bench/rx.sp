@@ -21,7 +21,7 @@ cblock rf_board rfin 100p
 .save v(outi_p) v(outi_n) v(outq_p) v(outq_n) v(vdd) i(vdd)
 
 .control
-tran 10p 620n 0 10p
+tran 10p 600n 0 10p
 meas tran supply_current avg i(vdd) from=100n to=600n
 meas tran supply_voltage avg v(vdd) from=100n to=600n
 let power_mw = -supply_current*supply_voltage*1000

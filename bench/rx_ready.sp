@@ -21,9 +21,9 @@ cblock rf_board rfin 100p
 .save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vdd)
 
 .control
-* The gain is read over the 4 MHz period that ends 600 ns after EN. The record runs 200 ns
+* The gain is read over the 4 MHz period that ends 600 ns after EN. The record runs 100 ns
 * longer only to give the supply current a final value.
-tran 10p 810n 0 10p
+tran 10p 710n 0 10p
 let ivdd = -i(vdd)
 set filetype=binary
 write rx_ready.raw v(outi_p) v(outi_n) v(outq_p) v(outq_n) ivdd

@@ -22,7 +22,9 @@ cblock rf_board rfin 100p
 .control
 * LO RUNNING
 * The record runs 950 ns past EN, so a wake-up up to 650 ns still leaves the 300 ns final window.
-tran 10p 1600n 0 10p
+* A 40 ps cap on the step moved the power-down current by 0.014 uA and the wake-up by under 0.01 ns
+* against 10 ps at tt, and saved 37% of the run.
+tran 10p 1600n 0 40p
 let ivdd = -i(vdd)
 set filetype=binary
 write rx_wake.raw v(outi_p) v(outi_n) v(outq_p) v(outq_n) ivdd

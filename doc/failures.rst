@@ -87,6 +87,15 @@ NOISE
 Noise figure stretch row, first attempt
    The first cut estimated 9.8 to 16.0 dB against 7 dB (15.96 at ff_hot, 12.53 at tt, rx_noise), because the first-stage loads at gm/ID 16 gave about 80% of the TIA's output noise and R_IN of 1 kohm another 8 to 10%. The first stage was doubled at the same current densities (tail 400 uA, pair 200/0.75 um, loads 80/0.5 um, Miller capacitor 0.64 pF) and R_IN went to one 600 ohm strip, which took the TIA's output noise at 4 MHz from 64.7 to 45.9 nV/sqrt(Hz) at ff_hot and the estimate to 13.56 dB there (10.34 dB at tt, schematic; 13.26 and 10.13 dB with the extracted TIA in CI). Longer loads were measured and left out, because they cost 17 to 29% of f_u. The row stays missed: at ff_hot R_IN and R_F alone hold the estimate at 7.09 dB with a noiseless OTA, as the TIA noise budget sets out.
 
+MODEL
+-----
+
+Short-circuit current read into held ports
+   The first model bench read the LNTA's current and the mixer's conversion into the four baseband ports held by sources, as mixer_rmix holds them. The model then came out 2.16 dB above the transistors at tt (29.82 against 27.66 dB). Held ports short the LO's harmonics, but the TIAs' X nodes have only C_IN's share to ground and the wiring there, so in the receiver the RF node swings more and the LNTA loses more of its current to its own output and R_FB. The bench now reads gm, k_mix and r_lnta_in with both TIAs in place and the tone at the LO frequency, where the TIAs are a near short at baseband, and adds back what the port voltages draw through r_mix and g_iq. The error became +0.08 dB at tt and -0.03 to +0.25 dB over the corners (model bench).
+
+Loop gain read against the injected voltage
+   The first loop-gain formula for the model's loop_i port divided the returned voltage by the injected one, which gives T/(1 + T), a curve that never crosses 0 dB. It now divides by the output, and a test holds the DC loop gain to a0 r_mix/(r_mix + r_f).
+
 LAYOUT
 ------
 

@@ -3,11 +3,9 @@ Model records
 
 The long records run on the Verilog-A baseband model, quetia_model, compiled by OpenVAF, with the parameters that the model bench measured from the blocks at each corner. We run the typical corner and the corner of lowest transistor conversion gain in the model bench, which is ff_hot. Where a transistor curve exists, it is simulated with the TIA extracted and set beside the model's. `make model` writes this note, its plots and model_records.csv, which the datasheet reads.
 
-The figures here come from provisional parameters, because the model bench did not exist when they were run. They are tt's values typed in by hand at every corner, except the mixer's self resistance, which is each corner's mixer_rmix figure, and the transistor gain, which is each corner's rx_ready figure from the last CI run. Their g_iq of +0.8 mS puts the model's lower sideband above its upper one, the opposite of the transistors, and their gain sits 3.5 to 6 dB above the transistors'. `make model` replaces them with the model bench's parameters.
-
-- Two-tone IM3: tones 0.25 MHz apart, both above the LO, each of -35 dBm available from 50 ohm, with the lower tone stepped from 0.5 to 10 MHz. The model runs in transient and each output is fitted over one 4 us period of the spacing after 1 us. IM3 is the larger product over its neighbouring tone, with the sidebands separated from I and Q. The input IP3 is the tone level less half the IM3 in dBc. The cubic term is the model's only nonlinearity and acts on the input envelope ahead of a linear network, so the exact IM3 follows from the model's AC gain at each product. Each pair must agree with it within 0.1 dB and stand 40 dB above the same run with gm3 set to zero.
+- Two-tone IM3: tones 0.25 MHz apart, both above the LO, each of -20 dBm available from 50 ohm, with the lower tone stepped from 0.5 to 10 MHz. The model runs in transient and each output is fitted over one 4 us period of the spacing after 1 us. IM3 is the larger product over its neighbouring tone, with the sidebands separated from I and Q. The input IP3 is the tone level less half the IM3 in dBc. The cubic term is the model's only nonlinearity and acts on the input envelope ahead of a linear network, so the exact IM3 follows from the model's AC gain at each product. Each pair must agree with it within 0.1 dB and stand 40 dB above the same run with gm3 set to zero.
 - Loop gain: the I TIA's differential loop, opened at the model's loop_i port, beside tia_loop through signoff/quetia.toml with the TIA extracted at the same corner. The model's amplifier has one pole, so its phase near the unity-gain frequency is not the transistors'.
-- Conversion gain against baseband frequency at tt: the model's AC gain beside rx_sweep through model/records.toml, 17 tones of 0.5 mV available from 2 to 16 MHz on both sides, with the TIA extracted. The specification's agreement of 1 dB is applied at every offset.
+- Conversion gain against baseband frequency at tt: the model's AC gain beside rx_sweep through model/records.toml, 17 tones of 0.5 mV available from 2 to 16 MHz on both sides, with the TIA extracted. The specification asks for agreement within 1 dB on the 4 MHz tone; the same bound is applied here at every offset.
 
 Results
 -------
@@ -19,30 +17,30 @@ Results
      - Source
      - tt
      - ff_hot
-   * - IM3, worst pair, -35 dBm per tone
+   * - IM3, worst pair, -20 dBm per tone
      - model
-     - -54.80 dBc (lower tone 10 MHz)
-     - -54.79 dBc (lower tone 10 MHz)
+     - -56.57 dBc (lower tone 10 MHz)
+     - -53.63 dBc (lower tone 10 MHz)
    * - input IP3, lowest across the band
      - model
-     - -7.60 dBm
-     - -7.61 dBm
+     - 8.29 dBm
+     - 6.82 dBm
    * - input IP3, lower tone 0.5 MHz
      - model
-     - -7.60 dBm
-     - -7.60 dBm
+     - 8.32 dBm
+     - 6.83 dBm
    * - input IP3, lower tone 10 MHz
      - model
-     - -7.60 dBm
-     - -7.61 dBm
+     - 8.29 dBm
+     - 6.82 dBm
    * - TIA loop unity-gain frequency
      - model
-     - 291.15 MHz
-     - 291.16 MHz
+     - 300.66 MHz
+     - 246.08 MHz
    * - TIA loop phase margin
      - model
-     - 101.73 deg
-     - 101.73 deg
+     - 101.18 deg
+     - 107.22 deg
    * - TIA loop unity-gain frequency
      - extracted TIA
      - 200.85 MHz
@@ -53,7 +51,7 @@ Results
      - 80.67 deg
    * - conversion gain, model less transistors, worst offset
      - model less extracted TIA
-     - 6.04 dB (-6 MHz)
+     - -1.13 dB (+16 MHz)
      - not run
 
 Conversion gain at tt:
@@ -67,82 +65,82 @@ Conversion gain at tt:
      - model less transistors, dB
    * - -16
      - 24.43
-     - 28.49
-     - +4.06
+     - 23.41
+     - -1.02
    * - -14
      - 25.50
-     - 29.95
-     - +4.45
+     - 24.45
+     - -1.06
    * - -12
      - 26.31
-     - 31.28
-     - +4.97
+     - 25.31
+     - -1.00
    * - -10
      - 26.82
-     - 32.33
-     - +5.50
+     - 25.96
+     - -0.86
    * - -8
      - 27.08
-     - 32.98
-     - +5.90
+     - 26.43
+     - -0.65
    * - -6
      - 27.17
-     - 33.21
-     - +6.04
+     - 26.75
+     - -0.42
    * - -4
      - 27.19
-     - 33.13
-     - +5.94
+     - 26.99
+     - -0.20
    * - -3
      - 27.20
-     - 33.02
-     - +5.82
+     - 27.10
+     - -0.11
    * - +2
      - 27.47
-     - 32.24
-     - +4.77
+     - 27.60
+     - +0.13
    * - +3
      - 27.57
-     - 32.09
-     - +4.52
+     - 27.68
+     - +0.11
    * - +4
      - 27.66
-     - 31.94
-     - +4.27
+     - 27.74
+     - +0.07
    * - +6
      - 27.81
-     - 31.64
-     - +3.83
+     - 27.72
+     - -0.09
    * - +8
      - 27.77
-     - 31.31
-     - +3.53
+     - 27.43
+     - -0.35
    * - +10
      - 27.42
-     - 30.90
-     - +3.47
+     - 26.78
+     - -0.65
    * - +12
      - 26.68
-     - 30.36
-     - +3.69
+     - 25.77
+     - -0.91
    * - +14
      - 25.56
-     - 29.67
-     - +4.11
+     - 24.49
+     - -1.07
    * - +16
      - 24.20
-     - 28.82
-     - +4.62
+     - 23.07
+     - -1.13
 
 Failures
 --------
 
-- conversion gain at tt: the model is more than 1 dB from rx_sweep (the specification's agreement) at 17 of 17 offsets, by +3.47 to +6.04 dB
+- conversion gain at tt: the model is more than 1 dB from rx_sweep at 5 of 17 offsets, by -1.13 to -1.00 dB
 
 Parameters
 ----------
 
-The model's parameters, from build/model/provisional/spec/model/CORNER/parameters.json.
+The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json.
 
 .. list-table::
    :header-rows: 1
@@ -151,59 +149,59 @@ The model's parameters, from build/model/provisional/spec/model/CORNER/parameter
      - tt
      - ff_hot
    * - r_lnta_in
-     - 130
-     - 130
+     - 143.5
+     - 139.9
    * - gm
-     - 0.055
-     - 0.055
+     - 0.03
+     - 0.0248
    * - gm3
-     - -2
-     - -2
+     - -0.02656
+     - -0.03134
    * - k_mix
-     - 0.2251
-     - 0.2251
+     - 0.2252
+     - 0.2275
    * - r_mix
-     - 532
-     - 496
+     - 532.4
+     - 495.7
    * - g_iq
-     - 0.0008
-     - 0.0008
+     - -0.0005025
+     - -0.0006562
    * - r_in
      - 600
-     - 600
+     - 529.9
    * - r_f
      - 1200
-     - 1200
+     - 1060
    * - c_in
-     - 1.43e-11
-     - 1.43e-11
+     - 1.498e-11
+     - 1.33e-11
    * - c_in_cm
-     - 9.5e-13
-     - 9.5e-13
+     - 1.04e-12
+     - 9.273e-13
    * - c_f
-     - 4.42e-12
-     - 4.42e-12
+     - 4.617e-12
+     - 4.103e-12
    * - a0
-     - 300
-     - 300
+     - 129.6
+     - 62.46
    * - f_pole
-     - 1e+06
-     - 1e+06
+     - 2.38e+06
+     - 4.186e+06
    * - v_offset_i
-     - 0
-     - 0
+     - -7.352e-14
+     - -6.166e-16
    * - v_offset_q
-     - 0
-     - 0
+     - -7.352e-14
+     - -6.166e-16
    * - vcm
-     - 0.5
-     - 0.5
+     - 0.4971
+     - 0.497
    * - tau_wake
-     - 5e-08
-     - 5e-08
+     - 9.446e-08
+     - 7.523e-08
    * - v_enable
      - 0.9
-     - 0.9
+     - 0.99
 
 Plots
 -----

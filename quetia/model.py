@@ -357,6 +357,8 @@ def main():
             raise ModelError(f"{OSDI} is missing; make model-build compiles it")
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
         parameters = measure(folder, root, header, netlist)
+        # The bias tree's EN inverter is sized for a threshold at half the supply.
+        parameters["v_enable"] = 0.5 * float(os.environ["SIGNOFF_VDD"])
 
         # TRANSISTORS
         run_deck("bench/model/receiver.sp", folder, root, [f".include {header}", f".include {netlist}"])

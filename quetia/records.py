@@ -470,7 +470,8 @@ def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, ton
         "the same corner. The model's amplifier has one pole, so its phase near the unity-gain frequency is not "
         "the transistors'.",
         f"- Conversion gain against baseband frequency at {TYPICAL}: the model's AC gain beside {runs['rx_sweep']}. "
-        f"The specification's agreement of {AGREEMENT_DB:g} dB is applied at every offset.",
+        f"The specification asks for agreement within {AGREEMENT_DB:g} dB on the 4 MHz tone; the same bound is "
+        "applied here at every offset.",
         "",
         "Results",
         "-------",
@@ -686,7 +687,7 @@ def records(arguments):
         spread = [errors[tone] for tone in missed]
         failures.append(
             f"conversion gain at {TYPICAL}: the model is more than {AGREEMENT_DB:g} dB from rx_sweep "
-            f"(the specification's agreement) at {len(missed)} of {len(errors)} offsets, by {min(spread):+.2f} "
+            f"at {len(missed)} of {len(errors)} offsets, by {min(spread):+.2f} "
             f"to {max(spread):+.2f} dB"
         )
 
@@ -720,7 +721,7 @@ def parser():
     main.add_argument("--source", default="model/quetia_model.va")
     main.add_argument("--limits", default="signoff/quetia.limits.toml", help="the corners")
     main.add_argument("--sweep-config", default="model/records.toml")
-    main.add_argument("--tone-dbm", type=float, default=-35, help="available power of each tone of the pair")
+    main.add_argument("--tone-dbm", type=float, default=-20, help="available power of each tone of the pair")
     main.add_argument("--note", default="", help="a sentence for the note, such as where the parameters came from")
     return main
 

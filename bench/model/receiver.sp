@@ -19,7 +19,8 @@ cblock rf_board rfin 100p
 
 .control
 set num_threads=1
-tran 10p 600n 0 10p
+* A 40 ps cap on the step moved rx's gain by 0.012 dB against 10 ps, far inside the 1 dB agreement.
+tran 10p 600n 0 40p
 set filetype=binary
 write receiver.raw v(outi_p) v(outi_n) v(outq_p) v(outq_n)
 .endc

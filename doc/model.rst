@@ -1,0 +1,94 @@
+Baseband model
+==============
+
+The model, quetia_model in model/quetia_model.va, is a continuous-time Verilog-A baseband equivalent of the whole receiver, compiled by OpenVAF. It carries the I and Q envelopes of the RF input in the LO's frame, so a tone 4 MHz above the LO enters as cos on rf_i and -sin on rf_q, because LO90 lags LO0. It has no cross, timer, transition, idtmod or absdelay, which OpenVAF compiles and gets wrong.
+
+Equations
+---------
+
+- LNTA: each RF port has r_lnta_in to ground, so the 50 ohm source divides as RFIN did. The envelope current is gm v + 0.75 gm3 abs(v)^2 v, the fundamental of i = gm v + gm3 v^3, so two in-band tones give their IM3 products.
+- Mixer: each pair is a Norton source of k_mix times the LNTA current, pushed into X_P and drawn from X_N, with r_mix from each X to a floating midpoint. g_iq couples the pairs antisymmetrically: raising X_IP - X_IN draws g_iq/2 per volt from X_QP into X_QN, and raising X_QP - X_QN pushes the same into X_IP. Its sign is the one that mixer_rmix prints, and the LO order sets it.
+- TIA: each channel is the Rauch network as drawn (r_in, r_f, c_f, c_in across the X pair and c_in_cm from each X to ground) around an amplifier of gain a0 and one pole at f_pole, with v_offset at its input and its output common mode at vcm.
+- Enable: a state follows EN with the time constant tau_wake and scales the LNTA current, the amplifiers' gain and the output common mode.
+- The port loop_i adds a voltage in series with the I amplifier's output, so an AC source there opens the differential loop. Benches tie it to ground.
+
+Parameters
+----------
+
+The model bench (bench model in signoff/quetia.toml) runs at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the TIAs are their folded extraction, and measures every parameter on the blocks at that corner before it runs the model. quetia/model.py holds the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Run
+     - Read as
+   * - r_mix, g_iq
+     - bench/mixer_rmix.sp, the running mixer behind the LNTA with its four ports held
+     - the port currents for X_IP and X_IN stepped 10 mV apart, averaged over whole LO periods
+   * - r_lnta_in, gm, k_mix
+     - bench/model/front_end.sp: bias, LNTA, mixer and both TIAs as in quetia_rx, with a 4 mV tone at the LO frequency
+     - RFIN and the LNTA's output current fitted at the LO over the last 20 periods of 125 ns; the TIAs' mean input currents, plus what their port voltages draw through r_mix and g_iq, give each pair's short-circuit current
+   * - gm3
+     - bench/model/lnta_sweep.sp: bias, LNTA and mixer with the ports held, the tone stepped from 4 to 400 mV open circuit
+     - gm3/gm from a fit of the LNTA current's fundamental against RFIN to gm + 3/4 gm3 A^2 + 5/8 gm5 A^4, scaled by gm above
+   * - a0, f_pole
+     - bench/ota_open.sp, the amplifier with its network as load
+     - a0 at 1 kHz; f_pole gives the one-pole gain that the amplifier has at 10 MHz, the band edge
+   * - r_in, r_f, c_in, c_in_cm, c_f
+     - bench/model/tia_parts.sp, the network with every port on a 0.5 V source
+     - the port currents at 4 MHz with X_P, then A_P, driven
+   * - v_offset_i, v_offset_q, vcm
+     - bench/model/tia_parts.sp, the TIA behind 500 ohm per side with no signal
+     - the output over its DC noise gain; the Q channel takes the I channel's figure
+   * - tau_wake
+     - bench/model/tia_parts.sp, the TIA from EN low
+     - the time from EN until the output common mode last leaves 1/e of its step
+
+The gain is then fitted over two periods of the tone, from 100 ns, on the model and on the transistor receiver (bench/model/receiver.sp, one tone 4 MHz above the 960 MHz LO, 1 mV available), and the bench prints the model's lower channel less the transistors' as gain_error_db.
+
+The model bench's short-circuit current is read with the TIAs in place because the ports' load at the LO's harmonics matters. Held ports, which short every harmonic, read the LNTA's current into the mixer as 35.5 mS and k_mix as 0.229 at tt, and the model came out 2.16 dB above the transistors. The TIAs' X nodes have only c_in_cm and the wiring to ground, so the even harmonics that the I and Q pairs carry in common mode see a high impedance there, and the RF node's swing sends more of the LNTA's current into its own output conductance and R_FB. With the TIAs in place the same run reads 30.0 mS and 0.225.
+
+Agreement
+---------
+
+One run of the model bench at each corner (`signoff sim`, schematic LNTA, mixer and bias with the folded extraction of the TIA, 2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, dB
+     - Model, dB
+     - Model less transistors, dB
+   * - tt
+     - 27.66
+     - 27.74
+     - +0.08
+   * - ss_cold
+     - 29.64
+     - 29.63
+     - -0.01
+   * - ss_hot
+     - 28.07
+     - 28.04
+     - -0.03
+   * - ff_hot
+     - 24.61
+     - 24.84
+     - +0.23
+   * - ff_cold
+     - 25.90
+     - 26.16
+     - +0.25
+
+With the planted fault mixer_coupling_decimal (C_M at a tenth) the same bench at tt read r_mix 2.17 kohm, gm 12.5 mS and r_lnta_in 82 ohm, and the receiver's gain fell to 18.82 dB, which the model followed within 0.07 dB.
+
+Limits of the model
+-------------------
+
+- The only nonlinearity is the LNTA's gm3, so the model's IM3 leaves out the switches and the TIAs' output swing, which limit the receiver first at large in-band signals.
+- The amplifier has one pole, so the model's loop gain has the transistors' gain in the band but not their phase near the unity-gain frequency. The note Model records sets the two curves side by side.
+- r_mix, g_iq and the short-circuit current are read at DC, so the model takes the mixer as the same source at every baseband frequency. It agrees within 0.25 dB on the 4 MHz tone, but falls below the transistors towards the band edge, by 0.65 to 0.86 dB at 10 MHz and by 0.91 to 1.13 dB from 12 to 16 MHz at tt (rx_sweep against the model), which the note Model records lists as a miss. The TIA itself is not the cause: the same network and amplifier driven from r_mix and g_iq give 14.1 MHz of bandwidth against tia_ac's 14.35 MHz.
+- The model bench runs at the nominal corner alone, so v_offset is the systematic offset, not the mismatch that rx_offset measures.
+- The wake-up state is one time constant from the TIA alone. The receiver's own wake-up, which also waits for the LNTA's DC block, is rx_wake's figure.
