@@ -269,7 +269,8 @@ def read_run(folder, configuration):
         if value.netlist == "layout":
             sources[spec.bench] = "extracted layout"
         elif spec.bench == MODEL_BENCH:
-            sources[spec.bench] = "model"
+            transistors = bench_source(spec_folder, spec.bench, configuration.cells)
+            sources[spec.bench] = f"model against the transistors ({transistors})"
         elif spec.bench not in sources:
             sources[spec.bench] = bench_source(spec_folder, spec.bench, configuration.cells)
     for spec in configuration.specs.values():

@@ -91,7 +91,7 @@ def test_model_agreement_at_every_corner(runs, tmp_path):
         file.write("| Model gain less transistor gain | at least -1, at most 1 | -0.72 | dB | ff_hot | -0.72 | 0.31 | met |\n")
     text = build(runs, tmp_path)
     assert "| ff_hot | -0.72 | quetia, 20" in text
-    assert row_of(text, "Model gain less transistor gain")[4:7] == ["-0.72", "ff_hot", "model"]
+    assert row_of(text, "Model gain less transistor gain")[4:7] == ["-0.72", "ff_hot", "model against the transistors (schematic, extracted TIA)"]
 
 
 # BROKEN INPUTS
