@@ -87,6 +87,24 @@ NOISE
 Noise figure stretch row, first attempt
    The first cut estimated 9.8 to 16.0 dB against 7 dB (15.96 at ff_hot, 12.53 at tt, rx_noise), because the first-stage loads at gm/ID 16 gave about 80% of the TIA's output noise and R_IN of 1 kohm another 8 to 10%. The first stage was doubled at the same current densities (tail 400 uA, pair 200/0.75 um, loads 80/0.5 um, Miller capacitor 0.64 pF) and R_IN went to one 600 ohm strip, which took the TIA's output noise at 4 MHz from 64.7 to 45.9 nV/sqrt(Hz) at ff_hot and the estimate to 13.56 dB there (10.34 dB at tt, schematic; 13.26 and 10.13 dB with the extracted TIA in CI). Longer loads were measured and left out, because they cost 17 to 29% of f_u. The row stays missed: at ff_hot R_IN and R_F alone hold the estimate at 7.09 dB with a noiseless OTA, as the TIA noise budget sets out.
 
+LNTA at 3 mA
+   A larger LNTA current at the same current density raises gm, and with it the conversion gain G and N_S, and lowers F_LNTA. MP and MN went from 125 to 150 fingers each, which took the LNTA from 2.55 to 3.06 mA at tt in rx_noise's mixer source and the active power to 11.44 mW at tt (rx, with R_FB at 300 ohm as under INPUT MATCH, which carries no DC current). The gain rose only 0.57 dB at ff_hot (25.18 dB, rx_noise) and 0.65 dB at tt, because the input resistance fell with gm (123 ohm at tt, rx_s11) and the LNTA's lower output resistance took R_MIX from 496 to 458 ohm at ff_hot, which raised the TIA's noise gain (48.1 against 46.0 nV/sqrt(Hz)). The estimate went from 13.26 to 13.04 dB at ff_hot and from 10.13 to 9.87 dB at tt (rx_noise, extracted TIA), with F_LNTA at 4.21 dB there. With ff transistors against high passives at -40 C, R_MIX fell to 370 ohm and the bandwidth to 7.68 MHz against the specification's 8 MHz (tia_ac on the crossed configuration, extracted TIA). Not kept.
+
+OTA first stage doubled again
+   The TIA noise budget projected about 11.4 dB at ff_hot from one more doubling of the first stage at the same current densities. On the schematic TIA the tail went to 800 uA, the pair to 400/0.75 um, the loads to 160/0.5 um and the Miller capacitors to 1.28 pF, and the first-stage CM resistors went to 12.6 kohm to hold the CM pole with twice the load gates. The estimate fell to 11.45 dB at ff_hot and 8.53 dB at tt (rx_noise with breakdown=1, schematic, against 13.54 and 10.32 dB), with N_TIA at 34.3 nV/sqrt(Hz) at ff_hot, of which the loads still give 70% (18.9 thermal, 21.7 flicker). The active power rose from 10.52 to 12.01 mW at tt (rx, schematic) against 12 mW. The doubled capacitance on the first stage's outputs took the OTA's second pole from 677 to 421 MHz at ss_cold (ota_open) and the TIA's differential phase margin from 69.0 to 47.6 degrees (tia_loop, schematic), while the bandwidth (12.15 MHz at ss_cold) and peaking (0.62 dB at ff_cold) held (tia_ac, schematic). Not kept, because it misses the power row, and the drawn TIA would have to be redrawn.
+
+INPUT MATCH
+-----------
+
+In-band S11 stretch row, first cut
+   The first cut reached -6.10 to -7.40 dB against -10 dB (rx_s11, extracted TIA). The inverter's input resistance is about (R_FB + R_L)/(1 + gm R_L), with R_L the load on LNTA_OUT through C_M and the switches. With R_FB of 520 ohm and gm near 58 mS at tt the input reads 137.7 - j28.6 ohm at tt and 132.5 - j42.7 ohm at ss_hot (-6.27 and -6.10 dB), which puts R_L near 50 ohm and gm R_L near 3. Kept as it stands.
+
+R_FB of 250 ohm
+   With gm R_L near 3, the input resistance follows R_FB almost in proportion. R_FB went to 250 ohm (one strip, w 5.73 um, l 3.13 um), and the input read 77.7 + j0.9 ohm at tt and 80.4 - j6.8 ohm at ss_hot, -13.26 and -12.45 dB (rx_s11, extracted TIA), so the row was met. The conversion gain fell by 2.9 to 3.1 dB, to 24.78 dB at tt and 21.47 dB at ff_hot (rx), under the specification's 22 dB. About 1.7 dB of that is the input voltage itself, because a matched input gives v_in/v_avail of 1.2 in place of 1.48, and the rest is R_FB carrying a larger share of the LNTA's current back to the source. Not kept.
+
+R_FB of 300 ohm with the LNTA at 3 mA
+   To buy the gain back, MP and MN went to 150 fingers each (3.06 mA at tt, as under NOISE) and R_FB to 300 ohm. S11 was -12.07 dB at tt, -12.72 dB at ss_cold, -11.37 dB at ss_hot and -12.27 dB at ff_hot (rx_s11, extracted TIA), and the gain 26.31 dB at tt and 23.01 dB at ff_hot, with 11.44 mW at tt (rx). The match also lowers the LNTA's output resistance, which C_M sees, so R_MIX fell from 496 to 412 ohm at ff_hot and to 331 ohm with ff transistors against high passives at -40 C. There the TIA, sized for 406 ohm, gave 6.58 MHz against 8 MHz (7.83 MHz at 85 C, tia_ac on the crossed configuration, extracted TIA). The noise estimate rose from 13.26 to 15.52 dB at ff_hot and to 12.13 dB at tt (rx_noise, extracted TIA), because N_S fell with the gain and the TIA's noise rose with its noise gain (50.9 against 46.0 nV/sqrt(Hz) at ff_hot). Not kept, because a match within the binding rows needs the TIA re-sized and redrawn for R_MIX of 330 to 430 ohm.
+
 LAYOUT
 ------
 

@@ -107,7 +107,8 @@ Why 7 dB is out of reach
 
 - R_IN (600 ohm) and R_F alone give sqrt(14.0² + 6.4²) = 15.4 nV/sqrt(Hz), so with a noiseless OTA the figure is 7.09 dB. The passives alone reach 7 dB only with R_IN at 570 ohm or less, and then the OTA may add nothing.
 - The input pair alone adds 14.2 nV/sqrt(Hz), which with the passives gives 8.5 dB even with noiseless loads. Its share falls as the square root of the first stage's current, so taking it to 3 nV/sqrt(Hz) would need about 22 times today's 400 uA per TIA, some 30 mW more over both TIAs.
-- Within 12 mW the tt power leaves about 1.5 mW, enough to double the first stage once more. That would take the OTA's share at ff_hot from 43.2 to about 30.5 nV/sqrt(Hz) and the figure to about 11.4 dB; without flicker in the loads it would reach about 9.7 dB.
+- Within 12 mW the tt power leaves about 1.5 mW, and doubling the first stage once more needs all of it. Measured on the schematic, that doubling took the figure at ff_hot to 11.45 dB, as projected from the OTA's share, but drew 12.01 mW at tt and left the TIA 47.6 degrees of phase margin at ss_cold, as Design failures sets out under NOISE. Without flicker in the loads it would reach about 9.7 dB.
 - A lower R_IN trades against C_F at a fixed R_IN C_F and lowers the flat loop gain through the noise gain 1 + R_F/R_MIX + R_F/R_IN. R_IN of 300 ohm would need about 9 pF of C_F per side and would still leave the OTA under 9.4 nV/sqrt(Hz).
+- A higher conversion gain G raises N_S directly, but the LNTA is a weak lever. With 20% more LNTA current the gain at ff_hot rose only 0.57 dB and the figure fell only to 13.04 dB (extracted TIA), because the LNTA's lower output resistance lowers R_MIX, which raises the TIA's noise gain and takes the bandwidth with ff transistors against high passives under 8 MHz. Matching the input lowers R_MIX further and costs about 2 dB, as Design failures sets out under INPUT MATCH.
 
-The stretch row therefore stays missed. The levers left are outside the TIA's power: a higher conversion gain G raises N_S directly, and F_LNTA alone is 4.58 dB at ff_hot.
+The stretch row therefore stays missed after three attempts.
