@@ -52,7 +52,7 @@ The model bench's short-circuit current is read with the TIAs in place because t
 Agreement
 ---------
 
-One run of the model bench at each corner (`signoff sim`, schematic LNTA, mixer and bias with the folded extraction of the TIA, 2026-12-20):
+The model bench in the last CI run (2026-12-20, schematic LNTA, mixer and bias with the folded extraction of the TIA):
 
 .. list-table::
    :header-rows: 1
@@ -62,33 +62,33 @@ One run of the model bench at each corner (`signoff sim`, schematic LNTA, mixer 
      - Model, dB
      - Model less transistors, dB
    * - tt
-     - 27.66
+     - 27.65
      - 27.74
-     - +0.08
+     - +0.09
    * - ss_cold
-     - 29.64
      - 29.63
-     - -0.01
+     - 29.63
+     - +0.00
    * - ss_hot
-     - 28.07
+     - 28.05
      - 28.04
-     - -0.03
+     - -0.01
    * - ff_hot
-     - 24.61
+     - 24.60
      - 24.84
-     - +0.23
+     - +0.24
    * - ff_cold
-     - 25.90
+     - 25.89
      - 26.16
-     - +0.25
+     - +0.26
 
-With the planted fault mixer_coupling_decimal (C_M at a tenth) the same bench at tt read r_mix 2.17 kohm, gm 12.5 mS and r_lnta_in 82 ohm, and the receiver's gain fell to 18.82 dB, which the model followed within 0.07 dB.
+With the planted fault mixer_coupling_decimal (C_M at a tenth) the model bench at tt (`signoff sim` on a patched copy) read r_mix 2.17 kohm, gm 12.5 mS and r_lnta_in 82 ohm, and the receiver's gain fell to 18.82 dB, which the model followed within 0.07 dB.
 
 Limits of the model
 -------------------
 
 - The only nonlinearity is the LNTA's gm3, so the model's IM3 leaves out the switches and the TIAs' output swing, which limit the receiver first at large in-band signals.
 - The amplifier has one pole, so the model's loop gain has the transistors' gain in the band but not their phase near the unity-gain frequency. The note Model records sets the two curves side by side.
-- r_mix, g_iq and the short-circuit current are read at DC, so the model takes the mixer as the same source at every baseband frequency. It agrees within 0.25 dB on the 4 MHz tone, but falls below the transistors towards the band edge, by 0.65 to 0.86 dB at 10 MHz and by 0.91 to 1.13 dB from 12 to 16 MHz at tt (rx_sweep against the model), which the note Model records lists as a miss. The TIA itself is not the cause: the same network and amplifier driven from r_mix and g_iq give 14.1 MHz of bandwidth against tia_ac's 14.35 MHz. We expect the cause to be r_mix itself, which mixer_rmix reads with the other ports held, so that the LO's harmonics are shorted there as they were in the first model bench's short-circuit current. The TIA's input impedance reaches about 330 ohm per side at 16 MHz, where the division by r_mix starts to matter. This has not been run.
+- r_mix, g_iq and the short-circuit current are read at DC, so the model takes the mixer as the same source at every baseband frequency. It agrees within 0.26 dB on the 4 MHz tone, but falls below the transistors towards the band edge, by 0.65 to 0.86 dB at 10 MHz and by 0.91 to 1.13 dB from 12 to 16 MHz at tt (rx_sweep against the model), which the note Model records lists as a miss. The TIA itself is not the cause: the same network and amplifier driven from r_mix and g_iq give 14.1 MHz of bandwidth against tia_ac's 14.35 MHz. We expect the cause to be r_mix itself, which mixer_rmix reads with the other ports held, so that the LO's harmonics are shorted there as they were in the first model bench's short-circuit current. The TIA's input impedance reaches about 330 ohm per side at 16 MHz, where the division by r_mix starts to matter. This has not been run.
 - The model bench runs at the nominal corner alone, so v_offset is the systematic offset, not the mismatch that rx_offset measures.
 - The wake-up state is one time constant from the TIA alone. The receiver's own wake-up, which also waits for the LNTA's DC block, is rx_wake's figure.

@@ -42,74 +42,78 @@ Each receiver bench was run once at tt on the schematic with its step capped at 
      - 446 / 366
      - 10 ps
 
-With the LO running in power-down, the supply current is the small difference of leakage and the LO's rectified current, and the 40 ps cap moved it by 0.08 uA. rx_wake therefore keeps 10 ps. rx_noise, rx_s11 and the mixer source inside tia_ac and tia_loop were not compared and keep 10 ps.
+With the LO running in power-down, the supply current is the small difference of leakage and the LO's rectified current, and the 40 ps cap moved it by 0.08 uA, so rx_wake first kept 10 ps. The model bench then had to be paid for, and rx_wake was compared again with the extracted TIA (`signoff sim`, 40 ps against the last run at 10 ps). At tt the power-down current with the LO running read -0.202 against -0.189 uA and the wake-up 178.53 ns in both; at ff_hot, where the larger of the two power-down currents is the LO-held-low figure of 2.93 uA that the cap does not touch, the LO-running figure read 2.67 against 2.75 uA and the wake-up 163.2 against 163 ns. Against the 10 uA and 600 ns limits these moves are small, and the run took 310 s in place of about 490 s, so rx_wake now takes 40 ps.
+
+The model bench's transistor receiver takes 40 ps as well, because its figure is held to 1 dB. At tt it read 27.645 dB against 27.656 dB at 10 ps.
+
+rx_noise, rx_s11 and the mixer source inside tia_ac, tia_loop and the model bench were not compared and keep 10 ps. For the mixer source alone, mixer_rmix at tt gave R_MIX of 532.55 against 532.37 ohm and g_iq of -0.5013 against -0.5025 mS at 40 ps, but saved only about 2 s of its 11, so it was left at 10 ps.
 
 Record length
 -------------
 
 - rx_offset reads the mean differential output over its last 100 ns. One 400 ns record per sample, read at windows that end at 200 and at 400 ns, differed by 0.012 and 0.033 mV (two samples at tt), so the record is 200 ns.
 - rx_wake lowers EN at 50 ns and raises it at 650 ns instead of 850 ns. Its power-down current with the LO running was 2.36 uA at ff_hot in both timings. The record ends 950 ns after EN, which leaves the 300 ns final window behind a wake-up of up to 650 ns, so the 600 ns limit is still judged with room.
-- rx_ready runs 200 ns past its fit period only to give the supply current a final value.
+- rx_ready runs past its fit period only to give the supply current a final value. That was 200 ns and is now 100 ns, which gave the same 315 ns of settling at tt.
+- rx ends at 600 ns, exactly where two periods of its main tone from 100 ns end, in place of 620 ns; the gain at tt stayed 27.660 dB.
+- rx_offset was also read with a 300 ns record, at windows ending 150, 200 and 300 ns (three samples at tt). The 200 ns window differed from the 300 ns one by 0.007 to 0.015 mV, but the 150 ns window by 0.16 to 0.26 mV, so the record stays 200 ns.
 - rx_noise ran its whole deck, which holds a receiver, the mixer source, the LNTA path and the TIA path, through two transients: 150 ns for the mixer source and 350 ns for the conversion gain. One 350 ns transient now serves both (rmix_stop of the mixer source). At tt the gain moved from 27.662 to 27.658 dB and the CPU time fell from 413 to 304 s.
 - The ten sizing simulations left `make check`. `make sizing` still runs them.
 
 CPU time by bench
 -----------------
 
-Each bench was timed once at tt with the TIA's folded extraction (`signoff sim`, user time of one run, on the shared machine; rx_noise after the merge above). The five-corner column is five times the tt figure, so it is an estimate: the slow and fast corners differ somewhat.
+Each figure below is the time from the first to the last file that a run wrote in its folder during the last CI run (2026-12-20, whole .ci/run on a clean clone with an empty HOME), with signoff running up to eight single-threaded ngspice runs on the eight cores, summed over the run's corners and samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU s at tt
      - Runs in CI
-     - CPU minutes in CI, estimate
-   * - rx_wake
-     - 492
-     - 5
-     - 41
+     - Seconds a run
+     - Minutes in CI
    * - rx_offset
-     - 52 a sample
      - 50
-     - 43
+     - 30
+     - 25.1
+   * - rx_wake
+     - 5
+     - 244 to 251
+     - 20.7
    * - rx_noise
-     - 304
      - 5
-     - 25
+     - 157 to 175
+     - 13.9
+   * - model
+     - 5
+     - 146 to 160
+     - 12.8
    * - rx_ready
-     - 242
      - 5
-     - 20
+     - 127 to 137
+     - 11.1
    * - rx
-     - 206
      - 5
-     - 17
+     - 96 to 100
+     - 8.1
    * - rx_s11
-     - 127
      - 5
-     - 11
+     - 61 to 67
+     - 5.4
    * - tia_ac
-     - 63
-     - 7 (two in signoff/quetia_crossed.toml)
-     - 7
+     - 5, 5 more for the planted mixer fault, and 2 in signoff/quetia_crossed.toml
+     - 24 to 31
+     - 2.3, about as much again for the fault, and 0.8 for the crossings
    * - tia_loop
-     - 40
      - 5
-     - 3
+     - 18 to 20
+     - 1.6
    * - startup
-     - 17
-     - 10 (five more for the planted fault)
-     - 3
-   * - lnta_loop
-     - 3
-     - 5
-     - 0.2
-   * - tia_dc (signoff/quetia_tia.toml)
+     - 5, and 5 more for the planted bias fault
+     - 5 to 8
+     - 0.6, and about as much again for the fault
+   * - lnta_loop, tia_dc (signoff/quetia_tia.toml)
+     - 5 each
      - under 1
-     - 5
      - under 0.1
 
-mixer_rmix and ota_open are not run by signoff, because no row reads them. `make tables` took 2.5 CPU-minutes, and the layout, extraction, DRC and LVS of the TIA about one.
-
-The whole .ci/run on a clean clone with an empty HOME took 27 min 58 s on 8 cores and 186 CPU-minutes (user 185.1, system 1.2) on 2026-12-20, and 26 min 15 s and 179 CPU-minutes (user 177.9, system 1.2) when run again after small Makefile and post changes, with the same figures. On 2 cores that is about 90 to 93 minutes against CI's limit of 120.
+The benches of signoff/quetia.toml took 102 minutes this way. The whole .ci/run took 16 min 40 s on 8 cores and 108 CPU-minutes (user 107.5, system 0.8), against 26 min 15 s and 179 CPU-minutes for the run before, which had no model bench but rx_wake at 10 ps. This run's single runs are about half as long as the single runs timed with `signoff sim` for the table that this one replaces (rx 96 to 100 s against 206 s at tt); those were taken on the machine of an earlier session while other simulations shared it, and this note does not separate the two causes. On 2 cores the 108 CPU-minutes come to about 55 minutes, against CI's limit of 120.

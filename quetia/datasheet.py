@@ -64,6 +64,8 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 NOISE_NOTE = """\
 The noise figure is an estimate from .noise of the time-averaged mixer equivalent (bench rx_noise), because \
 ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch row and gates nothing.
+S11 is read at RFIN behind the board's 100 pF DC block (bench rx_s11); the figure leaves out the pad's and the ESD \
+devices' capacitance.
 """
 
 # (file in doc/, caption); a missing file is written down as not there

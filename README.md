@@ -16,7 +16,7 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree). Both TIAs are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded back into one device, as the note TIA layout describes. The LNTA, the mixer and the bias tree are still schematics, with junction areas and estimated wire loads on the nets between blocks. The model does not exist yet. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while any of its blocks is undrawn.
+Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree). Both TIAs are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded back into one device, as the note TIA layout describes. The LNTA, the mixer and the bias tree are still schematics, with junction areas and estimated wire loads on the nets between blocks. The model is the Verilog-A baseband equivalent that the note Baseband model describes, with its parameters measured on the blocks at each corner by the model bench. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while any of its blocks is undrawn.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -36,9 +36,19 @@ Every figure below comes from the `signoff run` of CI on a clean clone with an e
 | bandwidth and peaking with ff transistors against high passives (own rows, signoff/quetia_crossed.toml) | at least 8 MHz, at most 1 dB | 8.67 MHz, 0.31 dB | ff at 1.98 V, -40 C | tia_ac | extracted TIA | met |
 | TIA output common mode against VCM (own row, signoff/quetia_tia.toml) | at most 50 mV | 20.7 mV | ss_cold | tia_dc | extracted TIA | met |
 | TIA DRC (KLayout and Magic) and LVS (netgen) | zero errors, match | 0, match | | quetia_tia | layout | met |
-| model agreement | within 1 dB | none | | model | model | not built (pending) |
+| model agreement, model's conversion gain less the transistors' | within 1 dB | +0.26 dB | ff_cold | model | model against the extracted TIA | met |
 | noise figure, DSB estimate (stretch) | at most 7 dB | 13.26 dB (10.13 at tt, 7.68 at ss_cold) | ff_hot | rx_noise | extracted TIA, .noise estimate | missed |
 | in-band S11 (stretch) | at most -10 dB | -6.10 dB | ss_hot | rx_s11 | extracted TIA | missed |
+
+The model bench ran the model and its own transistor receiver on the same tone at each corner:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| transistors, dB | 27.65 | 29.63 | 28.05 | 24.60 | 25.89 |
+| model, dB | 27.74 | 29.63 | 28.04 | 24.84 | 26.16 |
+| model less transistors, dB | +0.09 | +0.00 | -0.01 | +0.24 | +0.26 |
+
+With the planted fault mixer_coupling_decimal (C_M at a tenth of its value), which CI's peaking row catches at every corner, the model bench at tt read R_MIX of 2.17 kohm against 532 ohm and the gain fell to 18.82 dB, which the model followed within 0.07 dB (`signoff sim` on a patched copy). The note Model records holds `make model`'s long records at tt and ff_hot, the corner of lowest gain: the model's input IP3 of 8.3 and 6.8 dBm counts only the LNTA's third-order term, its loop gain follows tia_loop's to about 100 MHz, and its gain against baseband frequency falls 0.9 to 1.1 dB below the transistors' from 12 to 16 MHz off the LO, a miss that the record lists.
 
 The same run gave these figures, which no row judges:
 
@@ -47,7 +57,7 @@ The same run gave these figures, which no row judges:
 | wake-up, ns | 179 | 216 | 204 | 163 | 153 | rx_wake |
 | supply current within 2% of final, ns after EN | 315 | 414 | 356 | 245 | 278 | rx_ready |
 | gain 600 ns after EN, dB | 27.64 | 29.48 | 28.02 | 24.61 | 25.90 | rx_ready |
-| power-down current, LO running, uA | -0.19 | 0.39 | 0.06 | 2.75 | 0.05 | rx_wake |
+| power-down current, LO running, uA | -0.20 | 0.38 | 0.18 | 2.67 | -0.14 | rx_wake |
 | power-down current, LO held low, uA | 0.06 | 0.39 | 0.24 | 2.93 | 0.09 | rx_wake |
 | R_MIX per side, ohm | 533 | 578 | 723 | 496 | 410 | tia_ac (mixer source measured in the deck) |
 | I-to-Q conductance g_iq, mS | -0.50 | -0.39 | -0.27 | -0.66 | -1.01 | tia_ac |
@@ -55,10 +65,12 @@ The same run gave these figures, which no row judges:
 | gain 8 MHz below the LO, dB | 27.08 | 28.75 | 27.41 | 24.22 | 25.33 | rx |
 | active power, mW | 10.52 | 8.71 | 9.14 | 12.40 | 12.05 | rx |
 | TIA differential output noise at 4 MHz, nV/sqrt(Hz) | 43.4 | 38.9 | 45.2 | 46.0 | 40.5 | rx_noise |
+| LNTA gm into the running mixer with both TIAs in place, mS | 30.0 | 33.8 | 26.1 | 24.8 | 31.1 | model |
+| amplifier A0 with its network as load, and its pole, kHz | 130, 2380 | 181, 1864 | 124, 2030 | 62, 4186 | 141, 2823 | model (ota_open inside it) |
 
 The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.2 dB of the gain from the operating point at every corner, although its supply current, which follows the board DC block's discharge, settles within 2% only 245 to 414 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.40 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI.
 
-CI, the whole .ci/run on a clean clone with an empty HOME, took 26 min 15 s on 8 cores and 179 CPU-minutes (user and system) in its last run; an earlier run of the same benches took 27 min 58 s and 186 CPU-minutes and gave the same figures. The note Simulation time lists each bench's share.
+S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME, took 16 min 40 s on 8 cores and 108 CPU-minutes (user and system) in its last run, with the model bench and the second circuit fault in it. The note Simulation time lists each bench's share. doc/datasheet.md is generated from this run by `make datasheet`.
 
 ## Use
 
@@ -71,25 +83,28 @@ CI, the whole .ci/run on a clean clone with an empty HOME, took 26 min 15 s on 8
 | `make pex` | extracts the assembled TIA and its two leaves through signoff (Magic, capacitance only) into build/extracted/, and folds each leaf's fingers into build/folded/, the netlists that the benches simulate |
 | `make tables` | gm/ID, I_D/W, gm/gds and fT tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt under build/tables/ |
 | `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml (outside CI) |
-| `make plots` | rewrites doc/tia_input_impedance.png from the sizing script (the committed PNG is this target's output) |
+| `make plots` | rewrites doc/tia_input_impedance.png and doc/tia_transfer.png from the sizing script, the latter beside tia_ac's extracted TIA (the committed PNGs are this target's output) |
+| `make model` | compiles the Verilog-A model with OpenVAF, runs the model bench at the five corners, then the model's long records (two-tone IM3 across the band, the loop-gain curve beside tia_loop, the gain against baseband frequency beside rx_sweep) at tt and at the corner of lowest gain; writes doc/model_records.rst, doc/model_records.csv and three plots (outside CI) |
+| `make datasheet` | writes doc/datasheet.md and doc/wake_up.png from the last signoff run of each configuration under build/signoff (or `RUNS=folder`), signoff/pending and doc/model_records.csv |
 | `make noise-budget` | rx_noise on the schematic at tt and ff_hot with the TIA's noise by device, for the noise budget (outside CI) |
 | `make crossed` | each block's short benches and rx, rx_wake on the schematic at the ten crossings (outside CI) |
 
-Every target makes the Python venv under build/ from requirements.txt before its first use, so `make typ` works as the first command of a fresh clone. `.ci/run` calls `make check`. It needs `ngspice` 45, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT` and `signoff`.
+Every target makes the Python venv under build/ from requirements.txt before its first use, so `make typ` works as the first command of a fresh clone. `.ci/run` calls `make check`. It needs `ngspice` 45, OpenVAF, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT` and `signoff`.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it is installed on the machine, not kept here. It runs the benches of signoff/quetia.toml at every corner of the specification and holds each figure to the locked limits in signoff/quetia.limits.toml. signoff/quetia_tia.toml checks the drawn TIA (DRC, LVS, extraction and one row on the TIA alone), and signoff/quetia_crossed.toml holds the two crossings that once missed. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today signoff/quetia.toml ends in SIGNOFF OPEN, because the items in signoff/pending (the model and its row, the proof that the circuit fault moves a model figure, the datasheet and the two stretch rows) are not built or not met yet; the other two configurations end in SIGNOFF PASS.
+`signoff` is a tool that the project needs: it is installed on the machine, not kept here. It runs the benches of signoff/quetia.toml at every corner of the specification and holds each figure to the locked limits in signoff/quetia.limits.toml. signoff/quetia_tia.toml checks the drawn TIA (DRC, LVS, extraction and one row on the TIA alone), and signoff/quetia_crossed.toml holds the two crossings that once missed. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last CI run all three configurations ended in SIGNOFF PASS. signoff/pending still lists the two stretch rows, which gate nothing and are missed after three recorded attempts each, and the layout of the LNTA and the mixer, which the specification leaves to later work.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file: quetia_lnta, quetia_mixer, quetia_bias, the TIA's leaves quetia_tia_ota and quetia_tia_network, their parent quetia_tia, and the top quetia_rx |
-| bench/ | ngspice decks, one a bench, and the shared LO, reference, load and mixer-source fixtures |
+| bench/ | ngspice decks, one a bench, and the shared LO, reference, load and mixer-source fixtures; bench/model/ holds the model bench's block decks |
 | layout/ | the gdstk script that draws the TIA, its plot script, and the leaves' extraction configuration |
-| quetia/ | raw-file reader, sine fit, wake-up and settling search, bench post-processing, device tables, Rauch sizing, finger folding of the extraction |
+| model/ | the Verilog-A baseband model and the configuration of make model's transistor sweep |
+| quetia/ | raw-file reader, sine fit, wake-up and settling search, bench post-processing, device tables, Rauch sizing, finger folding of the extraction, the model bench's parameter extraction, the model's records, the datasheet and its wake-up plot |
 | tests/ | pytest tests; tests/cases/ holds the small decks and netlists that they read; tests/faults/ the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossed/ | the crossings of process, supply, temperature and passives, outside CI |
-| doc/ | design review, design failures, noise budget, crossed corners, TIA layout, simulation time, plots |
+| doc/ | the datasheet (generated), design review, design failures, baseband model, model records (generated), noise budget, crossed corners, TIA layout, simulation time, plots |

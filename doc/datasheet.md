@@ -35,10 +35,10 @@ Supply 1.62 to 1.98 V, temperature -40 to 85 C. Slow corners take high resistor 
 | Corner | Process | VDD | Temperature | Passives | Configuration | Run |
 |---|---|---|---|---|---|---|
 | tt | tt | 1.8 V | 27 C | typical | quetia | quetia, 2026-12-20 |
-| ss_cold | ss | 1.62 V | -40 C | high | quetia | not run |
-| ss_hot | ss | 1.62 V | 85 C | high | quetia | not run |
-| ff_hot | ff | 1.98 V | 85 C | low | quetia | not run |
-| ff_cold | ff | 1.98 V | -40 C | low | quetia | not run |
+| ss_cold | ss | 1.62 V | -40 C | high | quetia | quetia, 2026-12-20 |
+| ss_hot | ss | 1.62 V | 85 C | high | quetia | quetia, 2026-12-20 |
+| ff_hot | ff | 1.98 V | 85 C | low | quetia | quetia, 2026-12-20 |
+| ff_cold | ff | 1.98 V | -40 C | low | quetia | quetia, 2026-12-20 |
 | tt | tt | 1.8 V | 27 C | typical | quetia_tia | quetia_tia, 2026-12-20 |
 | ss_cold | ss | 1.62 V | -40 C | high | quetia_tia | quetia_tia, 2026-12-20 |
 | ss_hot | ss | 1.62 V | 85 C | high | quetia_tia | quetia_tia, 2026-12-20 |
@@ -53,9 +53,9 @@ The figures below come from the last run of each configuration, found under buil
 
 | Configuration | Values of | Made by | Verdict | Checks |
 |---|---|---|---|---|
-| quetia | 2026-12-20 | signoff sim, not a sign-off | none | the spec rows of the benches that it ran |
-| quetia_tia | 2026-12-20 | signoff run | SIGNOFF PARTIAL | spec pass; not run: lock, drc, lvs, pex, lef, rebuilt, goals, faults |
-| quetia_crossed | 2026-12-20 | signoff sim, not a sign-off | none | the spec rows of the benches that it ran |
+| quetia | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; logic n/a; liberty n/a; arcs n/a; reference n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
+| quetia_tia | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
+| quetia_crossed | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; logic n/a; liberty n/a; arcs n/a; reference n/a; spec pass; rebuilt n/a; goals n/a; faults n/a |
 
 ## Results
 
@@ -63,38 +63,99 @@ Least, typical and worst are over the corners of the run named in each row, and 
 
 | Row | Limit | Least | Typical (tt) | Worst | Worst at | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, 50 ohm source to differential output, LO 960 MHz, tone 4 MHz above, lower of I and Q | at least 22 dB | not run | not run | not run |  |  | quetia, 2026-12-20 | not run |
-| Conversion gain at the typical corner alone | at least 22 dB | not run | not run | not run |  |  | quetia, 2026-12-20 | not run |
-| Active power, LO source excluded | at most 12 mW | not run | not run | not run |  |  | quetia, 2026-12-20 | not run |
-| Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 14.35 | 14.35 | 14.35 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Baseband peaking above the low-frequency gain | at most 1 dB | 0.413 | 0.413 | 0.413 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Untrimmed differential output DC offset of the I channel, 3 sigma of the mismatch run, LO running | at least -40, at most 40 mV | not run | not run | not run |  |  | quetia, 2026-12-20 | not run |
-| Wake-up from enable, LO running: output CM within 10 mV and differential DC within 5 mV of final | at most 600 ns | 178.5 | 178.5 | 178.5 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Supply current in power-down (the specification names ff, 85 C, 1.98 V; held at every corner) | at most 10 uA | 0.1886 | 0.1886 | 0.1886 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the TIA differential loop, mixer source in place | at least 45 deg | 71.85 | 71.85 | 71.85 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the TIA common-mode feedback loop | at least 45 deg | 81.02 | 81.02 | 81.02 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the LNTA shunt-feedback loop, source and mixer loads in place | at least 45 deg | 139.1 | 139.1 | 139.1 | tt | schematic | quetia, 2026-12-20 | met on the schematic |
-| Start-up of the self-biased blocks from every forced rail state to their operating point | at most 1000 ns | 276.7 | 276.7 | 276.7 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Model conversion gain less the transistor conversion gain, same corner | at least -1, at most 1 dB | not run | not run | not run |  |  | quetia, 2026-12-20 | not run; pending: the Verilog-A baseband model is not built yet, so the model bench has no deck |
-| Double-sideband noise figure, .noise estimate of the time-averaged mixer equivalent (stretch) | at most 7 dB | not run | not run | not run |  |  | quetia, 2026-12-20 | not run |
-| In-band S11, on the schematic (stretch) | at most -10 dB | not run | not run | not run |  |  | quetia, 2026-12-20 | not run |
-| Conversion gain over the 4 MHz period that ends 600 ns after EN, from a long power-down, LO running, lower of I and Q | at least 22 dB | 27.64 | 27.64 | 27.64 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the bias tree's VB_LNTA servo loop | at least 45 deg | 67.01 | 67.01 | 67.01 | tt | schematic | quetia, 2026-12-20 | met on the schematic |
+| Conversion gain, 50 ohm source to differential output, LO 960 MHz, tone 4 MHz above, lower of I and Q | at least 22 dB | 24.61 | 27.66 | 24.61 | ff_hot | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Conversion gain at the typical corner alone | at least 22 dB | 27.66 | 27.66 | 27.66 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Active power, LO source excluded | at most 12 mW | 10.52 | 10.52 | 10.52 | tt | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 11.73 | 14.35 | 11.73 | ss_cold | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Baseband peaking above the low-frequency gain | at most 1 dB | 0.3107 | 0.413 | 0.6408 | ff_cold | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Untrimmed differential output DC offset of the I channel, 3 sigma of the mismatch run, LO running | at least -40, at most 40 mV | -16.29 | -16.29 to 12.82 | -16.29 | tt, 3sigma of 50 samples | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Wake-up from enable, LO running: output CM within 10 mV and differential DC within 5 mV of final | at most 600 ns | 153.5 | 178.5 | 216.4 | ss_cold | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Supply current in power-down (the specification names ff, 85 C, 1.98 V; held at every corner) | at most 10 uA | 0.1398 | 0.2024 | 2.927 | ff_hot | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Phase margin of the TIA differential loop, mixer source in place | at least 45 deg | 66.05 | 71.85 | 66.05 | ss_cold | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Phase margin of the TIA common-mode feedback loop | at least 45 deg | 62.68 | 81.02 | 62.68 | ss_cold | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Phase margin of the LNTA shunt-feedback loop, source and mixer loads in place | at least 45 deg | 133.7 | 139.1 | 133.7 | ss_hot | schematic | quetia, 2026-12-20 | met on the schematic |
+| Start-up of the self-biased blocks from every forced rail state to their operating point | at most 1000 ns | 243.4 | 276.7 | 356.1 | ss_cold | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Model conversion gain less the transistor conversion gain, same corner | at least -1, at most 1 dB | -0.01161 | 0.09096 | 0.2613 | ff_cold | model against the transistors (schematic, extracted TIA) | quetia, 2026-12-20 | met on the schematic |
+| Double-sideband noise figure, .noise estimate of the time-averaged mixer equivalent (stretch) | at most 7 dB | 7.685 | 10.13 | 13.26 | ff_hot | schematic, extracted TIA | quetia, 2026-12-20 | missed on the schematic (stretch) |
+| In-band S11, on the schematic (stretch) | at most -10 dB | -7.397 | -6.271 | -6.097 | ss_hot | schematic, extracted TIA | quetia, 2026-12-20 | missed on the schematic (stretch) |
+| Conversion gain over the 4 MHz period that ends 600 ns after EN, from a long power-down, LO running, lower of I and Q | at least 22 dB | 24.61 | 27.64 | 24.61 | ff_hot | schematic, extracted TIA | quetia, 2026-12-20 | met on the schematic |
+| Phase margin of the bias tree's VB_LNTA servo loop | at least 45 deg | 60.95 | 67.01 | 60.95 | ss_cold | schematic | quetia, 2026-12-20 | met on the schematic |
 | Output common mode of the drawn TIA against VCM, 10 uA across its inputs, 2 pF and 20 kohm on each output | at most 50 mV | 3.074 | 3.074 | 20.68 | ss_cold | extracted layout | quetia_tia, 2026-12-20 | met |
 | Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 8.674 | not run at tt | 8.674 | ff_passives_high_cold | schematic, extracted TIA | quetia_crossed, 2026-12-20 | met on the schematic |
 | Baseband peaking above the low-frequency gain | at most 1 dB | 0.2334 | not run at tt | 0.3122 | ff_passives_high_cold | schematic, extracted TIA | quetia_crossed, 2026-12-20 | met on the schematic |
 
 The noise figure is an estimate from .noise of the time-averaged mixer equivalent (bench rx_noise), because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch row and gates nothing.
+S11 is read at RFIN behind the board's 100 pF DC block (bench rx_s11); the figure leaves out the pad's and the ESD devices' capacitance.
 
 ## Model agreement
 
 The model's conversion gain less the transistors', at each corner, from row model_agreement (figure model.gain_error_db) of configuration quetia; the limit is at least -1, at most 1 dB.
 
-The model bench has not run in the last run of quetia (2026-12-20), so there is no model agreement figure yet.
+| Corner | Gain error (dB) | Run |
+|---|---|---|
+| tt | 0.09096 | quetia, 2026-12-20 |
+| ss_cold | 0.001363 | quetia, 2026-12-20 |
+| ss_hot | -0.01161 | quetia, 2026-12-20 |
+| ff_hot | 0.2444 | quetia, 2026-12-20 |
+| ff_cold | 0.2613 | quetia, 2026-12-20 |
 
 ## Model records
 
-The model's records (model_records.csv) are not there: make model has not run, so the two-tone IM3, the loop-gain curve and the gain against frequency are not run.
+From model_records.csv (generated by python -m quetia.records (make model); do not edit).
+
+| Record | Corner | Value | Unit | Source |
+|---|---|---|---|---|
+| im3_worst_dbc | tt | -56.57 | dBc | model |
+| iip3_lowest_dbm | tt | 8.286 | dBm | model |
+| iip3_low_dbm | tt | 8.323 | dBm | model |
+| iip3_edge_dbm | tt | 8.286 | dBm | model |
+| loop_unity_mhz | tt | 300.7 | MHz | model |
+| loop_margin_deg | tt | 101.2 | deg | model |
+| loop_unity_mhz | tt | 200.9 | MHz | extracted TIA |
+| loop_margin_deg | tt | 71.85 | deg | extracted TIA |
+| im3_worst_dbc | ff_hot | -53.63 | dBc | model |
+| iip3_lowest_dbm | ff_hot | 6.817 | dBm | model |
+| iip3_low_dbm | ff_hot | 6.827 | dBm | model |
+| iip3_edge_dbm | ff_hot | 6.817 | dBm | model |
+| loop_unity_mhz | ff_hot | 246.1 | MHz | model |
+| loop_margin_deg | ff_hot | 107.2 | deg | model |
+| loop_unity_mhz | ff_hot | 152 | MHz | extracted TIA |
+| loop_margin_deg | ff_hot | 80.67 | deg | extracted TIA |
+| gain_lsb16_db | tt | 24.43 | dB | extracted TIA |
+| gain_lsb16_db | tt | 23.41 | dB | model |
+| gain_lsb14_db | tt | 25.5 | dB | extracted TIA |
+| gain_lsb14_db | tt | 24.45 | dB | model |
+| gain_lsb12_db | tt | 26.31 | dB | extracted TIA |
+| gain_lsb12_db | tt | 25.31 | dB | model |
+| gain_lsb10_db | tt | 26.82 | dB | extracted TIA |
+| gain_lsb10_db | tt | 25.96 | dB | model |
+| gain_lsb8_db | tt | 27.08 | dB | extracted TIA |
+| gain_lsb8_db | tt | 26.43 | dB | model |
+| gain_lsb6_db | tt | 27.17 | dB | extracted TIA |
+| gain_lsb6_db | tt | 26.75 | dB | model |
+| gain_lsb4_db | tt | 27.19 | dB | extracted TIA |
+| gain_lsb4_db | tt | 26.99 | dB | model |
+| gain_lsb3_db | tt | 27.2 | dB | extracted TIA |
+| gain_lsb3_db | tt | 27.1 | dB | model |
+| gain_usb2_db | tt | 27.47 | dB | extracted TIA |
+| gain_usb2_db | tt | 27.6 | dB | model |
+| gain_usb3_db | tt | 27.57 | dB | extracted TIA |
+| gain_usb3_db | tt | 27.68 | dB | model |
+| gain_usb4_db | tt | 27.66 | dB | extracted TIA |
+| gain_usb4_db | tt | 27.74 | dB | model |
+| gain_usb6_db | tt | 27.81 | dB | extracted TIA |
+| gain_usb6_db | tt | 27.72 | dB | model |
+| gain_usb8_db | tt | 27.77 | dB | extracted TIA |
+| gain_usb8_db | tt | 27.43 | dB | model |
+| gain_usb10_db | tt | 27.42 | dB | extracted TIA |
+| gain_usb10_db | tt | 26.78 | dB | model |
+| gain_usb12_db | tt | 26.68 | dB | extracted TIA |
+| gain_usb12_db | tt | 25.77 | dB | model |
+| gain_usb14_db | tt | 25.56 | dB | extracted TIA |
+| gain_usb14_db | tt | 24.49 | dB | model |
+| gain_usb16_db | tt | 24.2 | dB | extracted TIA |
+| gain_usb16_db | tt | 23.07 | dB | model |
+| gain_error_worst_db | tt | -1.126 | dB | model less extracted TIA |
 
 ## Curves
 
@@ -114,11 +175,17 @@ The Rauch TIA's input impedance against its formula at the five corners, from th
 
 The drawn I-channel TIA (make layout-plot), OTA on the left and Rauch network on the right.
 
-*model_im3.png is not there.* Two-tone IM3 across the band, from the model (make model).
+![model_im3.png](model_im3.png)
 
-*model_loop_gain.png is not there.* The TIA's loop gain from the model beside tia_loop's transistors (make model).
+Two-tone IM3 across the band, from the model (make model).
 
-*gain_frequency.png is not there.* Conversion gain against baseband frequency, model and transistors (make model).
+![model_loop_gain.png](model_loop_gain.png)
+
+The TIA's loop gain from the model beside tia_loop's transistors (make model).
+
+![gain_frequency.png](gain_frequency.png)
+
+Conversion gain against baseband frequency, model and transistors (make model).
 
 ## Unmet and pending
 
@@ -126,16 +193,8 @@ Every item of signoff/pending, and every row not met or not run in its last run.
 
 | Item | Reason |
 |---|---|
-| quetia:spec:conversion_gain | not run in the last run |
-| quetia:spec:conversion_gain_typical | not run in the last run |
-| quetia:spec:active_power | not run in the last run |
-| quetia:spec:offset | not run in the last run |
-| quetia:spec:noise_figure | not run in the last run |
-| quetia:spec:input_match | not run in the last run |
-| quetia:spec:model_agreement | the Verilog-A baseband model is not built yet, so the model bench has no deck |
-| model | the Verilog-A model, its OpenVAF build and make model's long records (two-tone IM3 across the band, the loop-gain curve) are not built yet |
-| fault_circuit_model | the circuit fault lnta_reference_finger_wide moves the LNTA's gm (58 to 7.4 mS at tt, lnta_loop) and R_MIX, but no model exists yet to show that it moves a model figure |
-| datasheet | make datasheet is not built yet |
-| noise_figure_stretch | stretch row missed after one attempt: 7.68 to 13.26 dB (13.26 at ff_hot, 10.13 at tt, extracted TIA) against 7 dB; the first-stage loads give 77 to 79% of the TIA's output noise, and R_IN and R_F alone hold ff_hot at 7.09 dB |
-| input_match_stretch | stretch row missed: -6.10 to -7.40 dB against -10 dB; with R_FB of 520 ohm the inverter's input resistance stays near 125 to 140 ohm |
+| quetia:spec:noise_figure | missed on the schematic (stretch) in the last run |
+| quetia:spec:input_match | missed on the schematic (stretch) in the last run |
+| noise_figure_stretch | stretch row missed after three attempts: 7.68 to 13.26 dB as built (13.26 at ff_hot, 10.13 at tt, extracted TIA) against 7 dB; the best, 11.45 dB at ff_hot from a second doubling of the OTA's first stage (schematic TIA), draws 12.01 mW at tt, and 20% more LNTA current gave only 13.04 dB and took the crossed bandwidth to 7.68 MHz; R_IN and R_F alone hold ff_hot at 7.09 dB, and the OTA's share falls only as the square root of a first-stage current that 12 mW no longer allows |
+| input_match_stretch | stretch row missed after three attempts: -6.10 to -7.40 dB as built (R_FB 520 ohm, input near 133 - j43 ohm at ss_hot) against -10 dB; R_FB of 250 ohm met it (best, -12.45 dB at ss_hot) but took the gain at ff_hot to 21.47 dB, and R_FB of 300 ohm with the LNTA at 3 mA met it (-11.37 dB) but lowered R_MIX to 331 ohm with ff transistors against high passives, where the bandwidth fell to 6.58 MHz; within the binding rows a match needs the TIA re-sized and redrawn for R_MIX of 330 to 430 ohm, and it costs about 2 dB of noise figure |
 | lnta_mixer_layout | the LNTA and the mixer are not drawn yet (the specification leaves them to later work); they are simulated as schematics, with estimated wire loads on the nets between blocks |
