@@ -281,6 +281,14 @@ def input_impedance_formula(frequency, network, corner):
     return net.r_f / gain * numerator / denominator
 
 
+def corner_curves(draw, frequency, corners, network_curve, formula_curve, formula_name):
+    """The network with A(s), solid, and its formula, dashed, one colour a corner."""
+    colours = ("black", "tab:purple", "tab:blue", "tab:orange", "tab:red")
+    for (name, corner), colour in zip(corners.items(), colours):
+        draw(frequency, network_curve(corner), color=colour, label=f"network with A(s), {name}")
+        draw(frequency, formula_curve(corner), color=colour, linestyle="--", label=f"{formula_name}, {name}")
+
+
 def plot_input_impedance(network, corners, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -288,12 +296,12 @@ def plot_input_impedance(network, corners, path):
 
     frequency = np.logspace(4, 9, 300)
     figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
-    colours = ("black", "tab:purple", "tab:blue", "tab:orange", "tab:red")
-    for (name, corner), colour in zip(corners.items(), colours):
-        axis.loglog(frequency, np.abs(input_impedance_network(frequency, network, corner)),
-                    color=colour, label=f"network with A(s), {name}")
-        axis.loglog(frequency, np.abs(input_impedance_formula(frequency, network, corner)),
-                    color=colour, linestyle="--", label=f"equation (9), {name}")
+    corner_curves(
+        axis.loglog, frequency, corners,
+        lambda corner: np.abs(input_impedance_network(frequency, network, corner)),
+        lambda corner: np.abs(input_impedance_formula(frequency, network, corner)),
+        "equation (9)",
+    )
     bottom, top = axis.get_ylim()
     axis.set_ylim(bottom, top * 8)  # room for the legend above the curves
     axis.set_xlabel("frequency (Hz)")
@@ -335,13 +343,13 @@ def plot_transfer(network, corners, path, measured):
 
     frequency = np.logspace(4, 9, 300)
     figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
-    colours = ("black", "tab:purple", "tab:blue", "tab:orange", "tab:red")
     # the half circuit carries 1 A into X_P and out of X_N, so the differential output is twice OUT
-    for (name, corner), colour in zip(corners.items(), colours):
-        axis.semilogx(frequency, 20 * np.log10(2 * np.abs(transimpedance(frequency, network, corner, +1))),
-                      color=colour, label=f"network with A(s), {name}")
-        axis.semilogx(frequency, 20 * np.log10(2 * np.abs(transimpedance_formula(frequency, network, corner))),
-                      color=colour, linestyle="--", label=f"second-order formula, {name}")
+    corner_curves(
+        axis.semilogx, frequency, corners,
+        lambda corner: 20 * np.log10(2 * np.abs(transimpedance(frequency, network, corner, +1))),
+        lambda corner: 20 * np.log10(2 * np.abs(transimpedance_formula(frequency, network, corner))),
+        "second-order formula",
+    )
     measured_frequency, response = measured
     shown = slice(None, None, 10)
     axis.semilogx(measured_frequency[shown], 20 * np.log10(np.abs(response[shown])), linestyle="none",
