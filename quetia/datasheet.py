@@ -33,7 +33,7 @@ class DatasheetError(RuntimeError):
 
 PINS = [
     ("VDD, VSS", "supply", "1.62 to 1.98 V", "one supply, no second domain"),
-    ("RFIN", "input", "DC at the LNTA's self-bias, 0.5 to 1.3 V",
+    ("RFIN", "input", "DC at the LNTA's self-bias, 0.56 to 1.27 V over the corners (LNTA_OUT in mixer_rmix, tied to RFIN by R_FB)",
      "50 ohm source through the board's DC block (100 pF in the benches)"),
     ("LO0, LO90, LO180, LO270", "input", "0 to VDD", "25% non-overlapping; LO0 drives OUTI_P's switch"),
     ("EN", "input", "0 to VDD", "high is active, low is power-down"),
