@@ -233,23 +233,27 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
-def run_deck(template, folder, root, preamble):
-    """Write the deck with its preamble after the title line, run ngspice in folder, return its output."""
-    lines = Path(root, template).read_text().splitlines()
-    name = Path(template).stem
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([lines[0], *preamble, *lines[1:]]) + "\n")
+def run_ngspice(folder, name, deck):
+    """Write deck as NAME.sp in folder, run ngspice there in batch, keep its output as NAME.log and return it."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
     result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )
     log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    path.with_suffix(".log").write_text(log)
     if result.returncode != 0:
-        raise ModelError(f"{template}: ngspice exited with {result.returncode}; see {name}.log")
+        raise ModelError(f"{path}: ngspice exited with {result.returncode}; see {name}.log")
     for line in log.splitlines():
-        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation interrupted" in line.lower():
-            raise ModelError(f"{template}: {line.strip()}")
+        if re.match(r"\s*(error|fatal\b)", line, re.IGNORECASE) or "simulation interrupted" in line.lower():
+            raise ModelError(f"{path}: {line.strip()}")
     return log
+
+
+def run_deck(template, folder, root, preamble):
+    """Run a deck of the project with its preamble after the title line; return ngspice's output."""
+    lines = Path(root, template).read_text().splitlines()
+    return run_ngspice(folder, Path(template).stem, "\n".join([lines[0], *preamble, *lines[1:]]) + "\n")
 
 
 def model_card(parameters):
@@ -354,7 +358,7 @@ def main():
         return 1
     try:
         if not (root / OSDI).is_file():
-            raise ModelError(f"{OSDI} is missing; make model-build compiles it")
+            raise ModelError(f"{OSDI} is missing; make {OSDI} compiles it")
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
         parameters = measure(folder, root, header, netlist)
         # The bias tree's EN inverter is sized for a threshold at half the supply.

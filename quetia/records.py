@@ -3,7 +3,6 @@ import json
 import math
 import re
 import shlex
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -11,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from quetia import model as model_bench
 from quetia import rawfile, sinefit
 
 SOURCE_OHMS = 50.0
@@ -250,17 +250,11 @@ def open_circuit_amplitude(dbm):
 def run_ngspice(deck, folder, raw):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{Path(raw).stem}.sp"
-    path.write_text(deck)
     (folder / raw).unlink(missing_ok=True)
-    result = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-    )
-    log = result.stdout + result.stderr
-    path.with_suffix(".log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise RecordsError(f"{path}: ngspice failed: {errors[:3] or result.returncode}")
+    try:
+        model_bench.run_ngspice(folder, Path(raw).stem, deck)
+    except model_bench.ModelError as error:
+        raise RecordsError(f"ngspice failed: {error}") from None
     plots = rawfile.read(folder / raw)
     if len(plots) != 1:
         raise RecordsError(f"{folder / raw}: {len(plots)} plots, expected one")
