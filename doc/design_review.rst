@@ -97,8 +97,8 @@ The first cut met every binding row on the schematic at the five corners. It was
    * - 12
      - CI had no time left: 29 min 43 s on 8 cores and 194 CPU-minutes, of which rx_offset's 50 samples took about 100, rx_wake 50, rx_noise 30 and rx 17, plus ten sizing simulations that no row reads. rx_ready, the extracted TIA and the model bench all add to it, and Magic's one device per gate finger made the extracted TIA 12 times slower in tia_ac.
      - high
-     - Sizing left `make check`. rx_offset's record went from 400 to 200 ns and its step cap to 40 ps, rx_wake's record from 2250 to 1600 ns, and rx_noise runs one transient where it ran two. signoff simulates the project's own extraction, Magic's with each transistor's fingers folded back into one nf device and every wiring capacitor kept.
-     - The note Simulation time, and the CI time in the README: 26 min 15 s on 8 cores and 179 CPU-minutes in the last run.
+     - Sizing left `make check`. rx_offset's record went from 400 to 200 ns and its step cap to 40 ps, rx_wake's record from 2250 to 1600 ns, rx_noise runs one transient where it ran two, and rx_wake and the model bench's receiver take a 40 ps step cap. signoff simulates the project's own extraction, Magic's with each transistor's fingers folded back into one nf device and every wiring capacitor kept.
+     - The note Simulation time, and the CI time in the README, from the last whole .ci/run on a clean clone.
    * - 13
      - `make typ`, the README's first command, ran 3.5 minutes of rx on a fresh clone and then failed, because only .ci/run made the Python venv.
      - medium

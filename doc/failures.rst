@@ -109,7 +109,7 @@ MODEL
 -----
 
 Short-circuit current read into held ports
-   The first model bench read the LNTA's current and the mixer's conversion into the four baseband ports held by sources, as mixer_rmix holds them. The model then came out 2.16 dB above the transistors at tt (29.82 against 27.66 dB). Held ports short the LO's harmonics, but the TIAs' X nodes have only C_IN's share to ground and the wiring there, so in the receiver the RF node swings more and the LNTA loses more of its current to its own output and R_FB. The bench now reads gm, k_mix and r_lnta_in with both TIAs in place and the tone at the LO frequency, where the TIAs are a near short at baseband, and adds back what the port voltages draw through r_mix and g_iq. The error became +0.08 dB at tt and -0.03 to +0.25 dB over the corners (model bench).
+   The first model bench read the LNTA's current and the mixer's conversion into the four baseband ports held by sources, as mixer_rmix holds them. The model then came out 2.16 dB above the transistors at tt (29.82 against 27.66 dB). Held ports short the LO's harmonics, but the TIAs' X nodes have only C_IN's share to ground and the wiring there, so in the receiver the RF node swings more and the LNTA loses more of its current to its own output and R_FB. The bench now reads gm, k_mix and r_lnta_in with both TIAs in place and the tone at the LO frequency, where the TIAs are a near short at baseband, and adds back what the port voltages draw through r_mix and g_iq. The error became +0.08 dB at tt and -0.03 to +0.25 dB over the corners (model bench, `signoff sim` at each corner).
 
 Loop gain read against the injected voltage
    The first loop-gain formula for the model's loop_i port divided the returned voltage by the injected one, which gives T/(1 + T), a curve that never crosses 0 dB. It now divides by the output, and a test holds the DC loop gain to a0 r_mix/(r_mix + r_f).

@@ -47,7 +47,7 @@ The model bench (bench model in signoff/quetia.toml) runs at each corner through
 
 The gain is then fitted over two periods of the tone, from 100 ns, on the model and on the transistor receiver (bench/model/receiver.sp, one tone 4 MHz above the 960 MHz LO, 1 mV available), and the bench prints the model's lower channel less the transistors' as gain_error_db.
 
-The model bench's short-circuit current is read with the TIAs in place because the ports' load at the LO's harmonics matters. Held ports, which short every harmonic, read the LNTA's current into the mixer as 35.5 mS and k_mix as 0.229 at tt, and the model came out 2.16 dB above the transistors. The TIAs' X nodes have only c_in_cm and the wiring to ground, so the even harmonics that the I and Q pairs carry in common mode see a high impedance there, and the RF node's swing sends more of the LNTA's current into its own output conductance and R_FB. With the TIAs in place the same run reads 30.0 mS and 0.225.
+The model bench's short-circuit current is read with the TIAs in place because the ports' load at the LO's harmonics matters. Held ports, which short every harmonic, read the LNTA's current into the mixer as 35.5 mS and k_mix as 0.229 at tt, and the model came out 2.16 dB above the transistors (the first model bench, `signoff sim` at tt). The TIAs' X nodes have only c_in_cm and the wiring to ground, so the even harmonics that the I and Q pairs carry in common mode see a high impedance there, and the RF node's swing sends more of the LNTA's current into its own output conductance and R_FB. With the TIAs in place the same run reads 30.0 mS and 0.225.
 
 Agreement
 ---------
@@ -89,6 +89,6 @@ Limits of the model
 
 - The only nonlinearity is the LNTA's gm3, so the model's IM3 leaves out the switches and the TIAs' output swing, which limit the receiver first at large in-band signals.
 - The amplifier has one pole, so the model's loop gain has the transistors' gain in the band but not their phase near the unity-gain frequency. The note Model records sets the two curves side by side.
-- r_mix, g_iq and the short-circuit current are read at DC, so the model takes the mixer as the same source at every baseband frequency. It agrees within 0.26 dB on the 4 MHz tone, but falls below the transistors towards the band edge, by 0.65 to 0.86 dB at 10 MHz and by 0.91 to 1.13 dB from 12 to 16 MHz at tt (rx_sweep against the model), which the note Model records lists as a miss. The TIA itself is not the cause: the same network and amplifier driven from r_mix and g_iq give 14.1 MHz of bandwidth against tia_ac's 14.35 MHz. We expect the cause to be r_mix itself, which mixer_rmix reads with the other ports held, so that the LO's harmonics are shorted there as they were in the first model bench's short-circuit current. The TIA's input impedance reaches about 330 ohm per side at 16 MHz, where the division by r_mix starts to matter. This has not been run.
+- r_mix, g_iq and the short-circuit current are read at DC, so the model takes the mixer as the same source at every baseband frequency. It agrees within 0.26 dB on the 4 MHz tone, but falls below the transistors towards the band edge, by 0.65 to 0.86 dB at 10 MHz and by 0.91 to 1.13 dB from 12 to 16 MHz at tt (rx_sweep against the model), which the note Model records lists as a miss. The TIA itself is not the cause: the same network and amplifier, written as ideal elements with the tt parameters in a one-off ngspice deck that is not kept, driven from r_mix and g_iq as tia_ac drives the TIA, gave 14.1 MHz of bandwidth against tia_ac's 14.35 MHz in the last CI run. We expect the cause to be r_mix itself, which mixer_rmix reads with the other ports held, so that the LO's harmonics are shorted there as they were in the first model bench's short-circuit current. The TIA's input impedance reaches about 330 ohm per side at 16 MHz, where the division by r_mix starts to matter. This has not been run.
 - The model bench runs at the nominal corner alone, so v_offset is the systematic offset, not the mismatch that rx_offset measures.
 - The wake-up state is one time constant from the TIA alone. The receiver's own wake-up, which also waits for the LNTA's DC block, is rx_wake's figure.
