@@ -70,7 +70,7 @@ The same run gave these figures, which no row judges:
 
 The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.2 dB of the gain from the operating point at every corner, although its supply current, which follows the board DC block's discharge, settles within 2% only 245 to 414 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.40 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI.
 
-S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME, took 16 min 40 s on 8 cores and 108 CPU-minutes (user and system) in its last run, with the model bench and the second circuit fault in it. The note Simulation time lists each bench's share. doc/datasheet.md is generated from this run by `make datasheet`.
+S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME, took 16 min 55 s on 8 cores and 108 CPU-minutes (user and system) in its last run, with the model bench and the second circuit fault in it; the run before it, which the figures above and doc/datasheet.md (`make datasheet`) come from, took 16 min 40 s and 108 CPU-minutes and gave the same figures in every row. The note Simulation time lists each bench's share.
 
 ## Use
 
