@@ -56,4 +56,5 @@ let vcm_v = rmix_vcm
 let lnta_out_v = rmix_out
 echo "r_mix_ohm = $&r_mix_ohm"
 echo "g_iq_ms = $&g_iq_ms"
+echo "lnta_ma = $&lnta_ma"
 .endc
