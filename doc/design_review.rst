@@ -129,3 +129,48 @@ The first cut met every binding row on the schematic at the five corners. It was
      - high
      - signoff/quetia_tia.toml checks the assembled TIA, both leaves and the wiring between them, against netlist/quetia_tia.spice.
      - quetia_tia drc and lvs.
+
+Review of the model and datasheet landing
+-----------------------------------------
+
+The receiver met every binding row at the five corners and in the 50-sample offset run with both TIAs extracted. The review read the netlists and the rx and rx_wake raw files at ff_hot and ss_cold, ran the receiver over mismatch at corners other than tt, through a two-tone test and with slower LO edges, and then read the changed plan with one more reviewer who had no part in it. Each failing case below is that landing's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Copied devices drew mismatch as one copy. The kit scales each draw by 1/sqrt(l w mult) and ngspice's m does not set mult: twelve seeds of an nfet_01v8_lvt 1.6/0.15 um device with m=125 spread 5.57 to 7.56 mA, and 6.20 to 6.44 mA with mult=125. The LNTA's MP and MN and the bias tree's copied units drew 11 and 1.4 times too wide in every mismatch run.
+     - medium
+     - Every copied schematic device carries mult = m. A drawn block's folded extraction carries each transistor's whole width.
+     - rx_offset's 50 samples and every row over mismatch below.
+   * - 20
+     - The operating point left the specification over mismatch. The LNTA's current was a 125:1 copy of single fingers and VCM one small mirror into a resistor. Twelve samples with ff transistors against high passives at -40 C drew 1.97 to 3.70 mA in the LNTA and gave 7.66 to 9.58 MHz of bandwidth, three samples under 8 MHz; at tt the active power spread 9.13 to 12.04 mW.
+     - high
+     - The LNTA copies 16 reference fingers of MN, fed from a long-channel PMOS mirror, and the one MP finger only sets their drain voltage. Every mirror from REF is a 4/2 um unit in strong inversion, and VCM comes from two units into 24.6 kohm. The network was checked at the LNTA current's 3-sigma ends (the note Design failures, under MISMATCH).
+     - Own rows over 12 mismatch samples: bandwidth_over_mismatch and peaking_over_mismatch in signoff/quetia_crossed.toml, active_power_over_mismatch (mean plus 3 sigma, bench rx_power) and the loop rows over mismatch in signoff/quetia.toml. `make mc` records rx at ff_hot and ss_cold over 12 samples.
+   * - 21
+     - The datasheet's input IP3 (8.3 dBm at tt) was the model's LNTA cubic alone, measured with the baseband ports held. A transistor two-tone at tt gave -2.6 and -0.7 dBm, about 9 dB below.
+     - high
+     - The third-order term is measured with the TIAs in place, what else bends the receiver is named in the note Baseband model, and a transistor two-tone at tt stands beside the model's record.
+     - `make model`'s records; the datasheet quotes the transistors' IP3.
+   * - 22
+     - The datasheet gave the LO generator neither a load nor an edge rate, while the benches drive 40 ps edges through 50 ohm. With 80 ps edges rx lost 0.29 dB at ff_hot and 0.71 dB at ss_cold.
+     - medium
+     - The gain against LO edge time (40, 80 and 120 ps) at ff_hot and ss_cold goes into the datasheet beside the edge time that the benches assume. Each LO pin's capacitance follows once the mixer is drawn.
+     - `make lo-edges`; the datasheet's LO interface.
+   * - 23
+     - The replica was to be judged on the gain at ff_hot, the one figure that a high draw improves. A high draw lowers R_MIX, and 20% more LNTA current had already taken the binding crossing from 8.67 to 7.68 MHz.
+     - high
+     - The replica is judged on the bandwidth and peaking at the crossings that bind them, over mismatch, and on the network at the LNTA current's 3-sigma ends.
+     - bandwidth_over_mismatch and peaking_over_mismatch in signoff/quetia_crossed.toml.
+   * - 24
+     - CI's budget would not close: twelve rx runs over mismatch cost about 42 CPU-minutes against the 70 left.
+     - medium
+     - Rows over mismatch run on short benches (tia_ac, tia_loop, lnta_loop, tia_dc and rx_power, a 100 ns record of the receiver's supply current); rx over mismatch is a recorded make target outside CI.
+     - The CI time in the README and the note Simulation time.

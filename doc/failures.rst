@@ -69,6 +69,27 @@ Detector trip point too close to VB_LNTA
 R_MIX above the planned 400 to 500 ohm
    The LNTA's output resistance (60 to 110 ohm) times C_M is comparable to the 260 ps LO phase, so R_MIX levels out near 500 ohm at tt whatever C_M is; 2.9 to 4.3 pF moved it only from 600 to 558 ohm. C_M is 3.9 pF, and the TIA was sized on the measured 410 to 722 ohm, which also keeps the noise gain low.
 
+MISMATCH
+--------
+
+Copied devices drew mismatch as one copy
+   ngspice's m does not set the kit's mult, which scales each device's mismatch draw, so the LNTA's MP and MN (m=125) and the bias tree's two- and three-unit devices drew as one copy in every mismatch run. With mult = m the LNTA's current at tt spread 1.89 to 3.49 mA (sigma 0.36 mA) against 1.62 to 3.92 mA without (50 samples of a DC bench of the bias tree and the LNTA, first-cut bias tree). Every copied schematic device now carries mult = m.
+
+LNTA current set by single fingers
+   The servo copied one finger of MN, fed from a one-finger copy of MP, 125 times. One nfet_01v8_lvt finger at 20 uA spreads 16% (sigma, 50 samples at tt), so 12 samples with ff transistors against high passives at -40 C drew 1.97 to 3.70 mA in the LNTA, R_MIX of 369 to 446 ohm and 7.66 to 9.58 MHz of bandwidth, three samples under 8 MHz (tia_ac, schematic front end, extracted TIA). The reference is now 16 fingers of MN fed 320 uA by a long-channel PMOS mirror, and the one MP finger only sets their drain voltage. The same 12 seeds draw 2.37 to 2.73 mA (sigma 5.2%) and give 8.52 to 9.17 MHz. The 16 fingers still give most of the spread (4.1% of it), and each halving of it would cost four times their current, which the active power row does not allow.
+
+Active power over mismatch at the limit
+   With the 16 fingers and the bias tree's mirrors at their old 4/0.5 um unit widened to 8/1 um, 12 samples at tt read 11.00 mW mean and 0.33 mW sigma, so mean plus 3 sigma stood at 11.99 mW against 12 mW (rx_power, schematic front end, extracted TIA). One REF unit's spread (3% on each TIA's 20 uA) reached both OTAs and the LNTA's feed together. The unit is now 4/2 um, in strong inversion at the same area, which spreads 2.3%; 12 samples of the final bias tree read 10.86 mW mean and 0.28 mW sigma, 11.71 mW at 3 sigma.
+
+IREF switch starved by a longer reference
+   A 2/4 um unit (W/L 0.5) would have spread 1.8%, but it raised REF to 0.87 V at ss_cold, where the nfet_01v8_lvt series switch, with its body at VSS, no longer conducted 10 uA: IREF rose to 1.52 V, the bench's mirror lost compliance and every current halved. The unit stays at W/L 2 (REF 0.80 V, IREF 0.81 V at ss_cold), and the switch went from 4 to 10 um.
+
+Servo phase margin with 16 reference fingers
+   Sixteen fingers lowered RS's resistance about 16 times but its capacitance less, so RS's pole rose from near 50 MHz to near 150 MHz, and the servo's phase margin fell to 31 degrees at ss_cold (lnta_loop). A 1.6 pF compensation restored 74 to 89 degrees but slewed 1.2 V in about 100 ns at wake-up, which put VB_LNTA 120 ns later than before and the gain 600 ns after EN at ss_cold 1.9 dB below its settled value (27.59 dB in rx_ready against 29.50 dB in rx). The compensation is now 0.81 pF with a 1.2 kohm zero and a 30 uA tail: 54 to 78 degrees over the five corners and 60 degrees with ss transistors against low passives at 85 C.
+
+VCM from a wider resistor
+   A 1.41 um res_high_po strip for VCM took it to 0.41 V at ff_cold against 0.45 V before, because the two-unit PMOS source at L 1 um no longer gains current from its V_SD at 1.98 V as the L 0.5 um source did. VCM is a 0.35 um strip as before, 0.43 V at ff_cold to 0.55 V at ss_hot, with the same spread over mismatch (sigma 15 mV at tt, 18 mV at ss_cold).
+
 MEASUREMENT
 -----------
 
