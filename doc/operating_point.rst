@@ -108,7 +108,7 @@ CI holds these rows in every one of 12 fixed-seed samples at the corner that bin
      - tt
      - rx_offset
 
-rx_power is the receiver from its operating point with the LO running and no tone, averaged over 40 LO periods that end 100 ns after the start. The supply current settles with a time constant of about 40 ns after the LO starts; at tt the window read 10.51 mW against 10.52 mW from rx's 500 ns window.
+rx_power is the receiver from its operating point with the LO running and no tone, averaged over 40 LO periods that end 100 ns after the start. The supply current settles with a time constant of about 40 ns after the LO starts, so the window reads a little low: at tt 10.761 mW against 10.768 mW from rx's window of 100 to 600 ns (`signoff sim` at tt, 2026-12-20).
 
 These rows are not run over mismatch in CI:
 
