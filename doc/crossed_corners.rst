@@ -467,6 +467,6 @@ After the bias tree's re-design for mismatch
 
 The tables above were run with the first-cut bias tree, whose LNTA current was a copy of one reference finger. The bias tree now copies 16 fingers from a long-channel feed (the note Operating point over mismatch), which moved the LNTA's current by -4 to -8% at the crossings and changed the servo's compensation. We did not run `make crossed` again. We ran these, each with `signoff sim` on 2026-12-20 with the TIA extracted:
 
-- tia_ac at ff_passives_high_cold and ss_passives_low_hot: 8.87 MHz and 0.83 dB. signoff/quetia_crossed.toml now holds these two and ff_passives_high_hot in CI, the third crossing for its peaking.
+- tia_ac at ff_passives_high_cold and ss_passives_low_hot: 8.87 MHz and 0.83 dB. signoff/quetia_crossed.toml now holds these two and ff_passives_high_hot in CI; ss_passives_low_hot joined it for its peaking.
 - lnta_loop at ss_passives_low_hot: the servo's phase margin is 59.7 deg against 49.4 deg before, and 54.2 deg at ss_cold is now the lowest.
 - rx_wake at ff_hot: the power-down current is 3.00 uA against 2.93 uA, so the bias tree's new devices add under 0.1 uA, and fs_hot is expected near 8 uA against the 10 uA limit (not run).
