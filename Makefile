@@ -5,7 +5,7 @@ OSDI := build/model/quetia_model.osdi
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 BENCHES := rx rx_ready rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_noise rx_s11
 
-.PHONY: check test tables sizing plots typ corners mc noise-budget crossed signoff pending layout layout-plot pex model datasheet clean
+.PHONY: check test tables sizing plots typ corners mc lo-edges noise-budget crossed signoff pending layout layout-plot pex model datasheet clean
 
 # CI
 # Builds what the benches need, runs the tests, then signoff on every configuration.
@@ -46,8 +46,26 @@ typ corners: pex
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
+# rx_mismatch runs quetia_rx with the LNTA on a supply of its own, which the netlist step writes.
+# signoff sim exits 1 on a missed row, so the record is written anyway and the target fails after it.
+MISMATCH := mismatch/quetia_mismatch.toml
+
 mc: pex
-	signoff sim $(CONFIG) rx_offset --corner tt --samples 50
+	@status=0; set -x; \
+	$(PYTHON) -m quetia.mismatch netlist || exit 1; \
+	signoff sim $(CONFIG) rx_offset --corner tt --samples 50 -j 2 --out build/mismatch/rx_offset || status=1; \
+	signoff sim $(MISMATCH) rx_mismatch -j 2 --out build/mismatch/rx || status=1; \
+	$(PYTHON) -m quetia.mismatch record --runs build/mismatch/rx --configuration $(MISMATCH) \
+	    --offset-runs build/mismatch/rx_offset --offset-configuration $(CONFIG) || exit 1; \
+	exit $$status
+
+# rx at the corner of lowest gain and the one of least headroom, with the benches' 40 ps LO edges and slower ones.
+lo-edges: pex
+	@status=0; set -x; \
+	signoff sim $(CONFIG) rx --corner ff_hot,ss_cold --at lo_edge=40e-12,80e-12,120e-12 -j 2 --out build/lo_edges \
+	    || status=1; \
+	$(PYTHON) -m quetia.lo_edges --runs build/lo_edges --configuration $(CONFIG) || exit 1; \
+	exit $$status
 
 # The TIA's noise by device needs the schematic's instance names.
 noise-budget: $(VENV)

@@ -1,0 +1,113 @@
+import datetime
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+SEED_LINE = re.compile(r"^\.options?\b.*\bseed=(\d+)", re.IGNORECASE)
+PARAMETER_LINE = re.compile(r"^\.param\s+(\w+)=(\S+)\s*$", re.IGNORECASE)
+MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH=1\s*$", re.IGNORECASE | re.MULTILINE)
+CELLS = ["quetia_lnta", "quetia_mixer", "quetia_tia_ota", "quetia_tia_network", "quetia_bias"]
+
+
+class RunError(ValueError):
+    pass
+
+
+@dataclass
+class Run:
+    """One ngspice run that signoff sim left in spec/BENCH/FOLDER."""
+    bench: str
+    folder: Path
+    corner: str
+    sample: int  # 0 for a run without mismatch
+    seed: int
+    parameters: dict
+    figures: dict
+    date: str
+
+
+def read_figures(paths, names):
+    """Each named figure from the 'name = number' lines of a run's logs; each must be there once in all."""
+    found = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise RunError(f"{path}: no such log")
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if not match or match[1] not in names:
+                continue
+            if match[1] in found:
+                raise RunError(f"{path}: {match[1]} printed twice")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise RunError(f"{path}: {match[1]} is not a number: {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise RunError(f"{path}: {match[1]} is not finite")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"{', '.join(str(path) for path in paths)}: no {', '.join(missing)}")
+    return found
+
+
+def read_deck(path):
+    """(seed, mismatch on, the last value of each .param) of the deck that signoff ran."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such deck")
+    text = path.read_text(errors="replace")
+    seeds = {int(match[1]) for line in text.splitlines() if (match := SEED_LINE.match(line.strip()))}
+    if len(seeds) != 1:
+        raise RunError(f"{path}: expected one seed, found {sorted(seeds) or 'none'}")
+    parameters = {}
+    for line in text.splitlines():
+        match = PARAMETER_LINE.match(line.strip())
+        if match:
+            parameters[match[1].lower()] = match[2]
+    return seeds.pop(), bool(MISMATCH_ON.search(text)), parameters
+
+
+def corner_and_sample(name, corners):
+    """The corner and sample number of a run folder: CORNER, CORNER_sample_N, or either with _PARAMETER_VALUE."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner or name.startswith(corner + "_"):
+            match = re.match(r"^_sample_(\d+)", name[len(corner):])
+            return corner, int(match[1]) if match else 0
+    raise RunError(f"run folder {name!r} names none of the corners {', '.join(corners)}")
+
+
+def read_runs(spec_folder, bench, corners, names):
+    """Every run of one bench under spec_folder, in corner and sample order."""
+    folder = Path(spec_folder) / bench
+    if not folder.is_dir():
+        raise RunError(f"{folder}: no runs of {bench}")
+    runs = []
+    for run_folder in sorted(path for path in folder.iterdir() if path.is_dir()):
+        corner, sample = corner_and_sample(run_folder.name, corners)
+        seed, mismatch, parameters = read_deck(run_folder / "run.sp")
+        if mismatch != (sample > 0):
+            raise RunError(f"{run_folder}: mismatch is {'on' if mismatch else 'off'} in a run named {run_folder.name}")
+        # The deck's figures go to run.log, the post's to post.log.
+        log = run_folder / "run.log"
+        logs = [log] + ([run_folder / "post.log"] if (run_folder / "post.log").exists() else [])
+        figures = read_figures(logs, names)
+        date = datetime.date.fromtimestamp(log.stat().st_mtime).isoformat()
+        runs.append(Run(bench=bench, folder=run_folder, corner=corner, sample=sample, seed=seed,
+                        parameters=parameters, figures=figures, date=date))
+    if not runs:
+        raise RunError(f"{folder}: no runs of {bench}")
+    runs.sort(key=lambda run: (corners.index(run.corner), run.sample, run.folder.name))
+    return runs
+
+
+def source(spec_folder, bench):
+    """What the bench simulated, from the cells.spice of its runs, in the datasheet's words."""
+    from quetia import datasheet  # the datasheet reads the LO records, which read runs
+
+    try:
+        return datasheet.bench_source(spec_folder, bench, CELLS)
+    except datasheet.DatasheetError as error:
+        raise RunError(str(error)) from None
