@@ -60,11 +60,12 @@ mc: pex
 	exit $$status
 
 # rx at the corner of lowest gain and the one of least headroom, with the benches' 40 ps LO edges and slower ones.
+LO_EDGES := lo_edges/quetia_lo_edges.toml
+
 lo-edges: pex
 	@status=0; set -x; \
-	signoff sim $(CONFIG) rx --corner ff_hot,ss_cold --at lo_edge=40e-12,80e-12,120e-12 -j 2 --out build/lo_edges \
-	    || status=1; \
-	$(PYTHON) -m quetia.lo_edges --runs build/lo_edges --configuration $(CONFIG) || exit 1; \
+	signoff sim $(LO_EDGES) rx --at lo_edge=40e-12,80e-12,120e-12 -j 2 --out build/lo_edges || status=1; \
+	$(PYTHON) -m quetia.lo_edges --runs build/lo_edges --configuration $(LO_EDGES) || exit 1; \
 	exit $$status
 
 # The TIA's noise by device needs the schematic's instance names.

@@ -69,6 +69,9 @@ Detector trip point too close to VB_LNTA
 R_MIX above the planned 400 to 500 ohm
    The LNTA's output resistance (60 to 110 ohm) times C_M is comparable to the 260 ps LO phase, so R_MIX levels out near 500 ohm at tt whatever C_M is; 2.9 to 4.3 pF moved it only from 600 to 558 ohm. C_M is 3.9 pF, and the TIA was sized on the measured 410 to 722 ohm, which also keeps the noise gain low.
 
+LNTA current and VCM over mismatch
+   The LNTA's current is a 125:1 copy of single replica fingers and VCM one small mirror into a resistor. make mc's 12 samples at ff_hot drew 1.95 to 3.89 mA in the LNTA, with VCM from 0.434 to 0.557 V and active power from 11.04 to 14.44 mW, 7 samples over 12 mW; the gain stayed at 23.41 dB or more. The netlists of that run copied MP, MN and the bias units with m and no mult, which widens the spread, and the bias tree is being re-designed with mult on the copies and more replica fingers; make mc is to be run again on it (the note Mismatch records).
+
 MEASUREMENT
 -----------
 
@@ -80,6 +83,12 @@ gm/ID lookup out of range on pfet_01v8
 
 Sine fit accepted tones it could not separate
    Two tones 100 Hz apart were fitted over 500 ns. The fit now refuses when the weighted design matrix's smallest singular value is under 1% of its largest.
+
+make mc over the last signoff run
+   make mc ran rx_offset's 50 samples through `signoff sim` with no --out, so they landed in build/signoff/quetia, the folder of the last signoff run that make datasheet reads, and left it holding rx_offset alone. Each of make mc's runs now has its own folder under build/mismatch.
+
+LO edge runs judged by the rows held at tt
+   rx at ff_hot and ss_cold through signoff/quetia.toml with --corner puts those corners in place of every row's, so the active power row, which the specification holds at tt alone, failed at ff_hot (12.40 mW with 40 ps edges) and failed make lo-edges although every gain met 22 dB. make lo-edges now runs the same rx bench through lo_edges/quetia_lo_edges.toml, which holds the gain row alone.
 
 NOISE
 -----

@@ -117,3 +117,24 @@ Each figure below is the time from the first to the last file that a run wrote i
      - under 0.1
 
 The benches of signoff/quetia.toml took 102 minutes this way. The whole .ci/run took 16 min 40 s on 8 cores and 108 CPU-minutes (user 107.5, system 0.8), against 26 min 15 s and 179 CPU-minutes for the run before, which had no model bench but rx_wake at 10 ps. This run's single runs are about half as long as the single runs timed with `signoff sim` for the table that this one replaces (rx 96 to 100 s against 206 s at tt); those were taken on the machine of an earlier session while other simulations shared it, and this note does not separate the two causes. On 2 cores the 108 CPU-minutes come to about 55 minutes, against CI's limit of 120. A second whole run, after a small refactor of the model bench's ngspice runner, took 16 min 55 s and 108 CPU-minutes (user 107.0, system 0.8) with the same figures.
+
+Recorded runs outside CI
+------------------------
+
+Each record target was run once (`time make TARGET`, 2026-12-20) with two ngspice runs side by side while other work shared the 8 cores. Both times include make pex's 30 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+     - Wall
+     - CPU (user and system)
+   * - make mc
+     - 50 rx_offset samples at tt, then 12 rx_mismatch samples at each of ff_hot and ss_cold
+     - 43 min 10 s
+     - 85.8 min
+   * - make lo-edges
+     - 6 rx runs, ff_hot and ss_cold at three edge times
+     - 6 min 35 s
+     - 12.7 min

@@ -153,6 +153,12 @@ def copies_note(copies):
             "wider than the drawn devices would give.")
 
 
+def corner_runs(found, corner, configuration):
+    chosen = [run for run in found if run.corner == corner]
+    dates = ", ".join(sorted({run.date for run in chosen}))
+    return f"{chosen[0].bench}, {configuration}, {corner} samples 1 to {len(chosen)}, {dates}"
+
+
 def run_name(run, configuration):
     seed = f", seed {run.seed}" if run.sample else ""
     sample = f" sample {run.sample}{seed}" if run.sample else ""
@@ -230,9 +236,10 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
         gains = [run.figures["gain_db"] for run in receiver if run.corner == corner]
         stats = statistics(gains)
         summary.append([corner, len(gains), f"{stats['min']:.2f}", f"{stats['max']:.2f}", f"{stats['mean']:.2f}",
-                        f"{stats['sigma']:.3f}", f"{stats['low3']:.2f}"])
+                        f"{stats['sigma']:.3f}", f"{stats['low3']:.2f}",
+                        corner_runs(receiver, corner, receiver_configuration)])
     parts.append(rst_table(["Corner", "Samples", "Min, dB", "Max, dB", "Mean, dB", "Sigma, dB",
-                            "Mean less 3 sigma, dB"], summary))
+                            "Mean less 3 sigma, dB", "Runs"], summary))
     spread = []
     for corner in corners:
         row = [corner]
@@ -241,9 +248,10 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
             digits = 3 if unit == "V" else 2
             row.append(f"{stats['min']:.{digits}f} to {stats['max']:.{digits}f} (mean {stats['mean']:.{digits}f}, "
                        f"sigma {stats['sigma']:.{digits + 1}f})")
+        row.append(corner_runs(receiver, corner, receiver_configuration))
         spread.append(row)
     parts += ["Active power, the LNTA's current and VCM over the same samples:", "",
-              rst_table(["Corner", "Active power, mW", "LNTA current, mA", "VCM, V"], spread)]
+              rst_table(["Corner", "Active power, mW", "LNTA current, mA", "VCM, V", "Runs"], spread)]
 
     missed = misses(receiver)
     parts += ["Misses", "------", ""]
@@ -263,8 +271,8 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
 
     offsets = statistics([run.figures["offset_mv"] for run in offset])
     parts += ["Output offset at tt", "-------------------", "",
-              f"rx_offset's differential DC of the I channel over {len(offset)} samples ({offset_source}, "
-              f"{offset_configuration}, tt): mean {offsets['mean']:.2f} mV, sigma {offsets['sigma']:.2f} mV, "
+              f"rx_offset's differential DC of the I channel over {len(offset)} samples "
+              f"({corner_runs(offset, 'tt', offset_configuration)}; {offset_source}): mean {offsets['mean']:.2f} mV, sigma {offsets['sigma']:.2f} mV, "
               f"mean less and plus 3 sigma {offsets['low3']:.2f} and {offsets['mean'] + 3 * offsets['sigma']:.2f} mV, "
               f"samples from {offsets['min']:.2f} to {offsets['max']:.2f} mV. Each sample's figure is in "
               f"{Path(csv_path).name}.", ""]

@@ -117,7 +117,8 @@ def test_misses_name_low_gain_and_high_power(order):
 def test_record_from_runs(folders):
     text, table = record(folders)
     assert "| ff_hot" not in text
-    assert "   * - ff_hot\n     - 3\n     - 21.50\n     - 25.00\n     - 23.50\n     - 1.803\n     - 18.09" in text
+    assert "   * - ff_hot\n     - 3\n     - 21.50\n     - 25.00\n     - 23.50\n     - 1.803\n     - 18.09\n" \
+           "     - rx_mismatch, mismatch/quetia_mismatch.toml, ff_hot samples 1 to 3, 20" in text
     assert "- ff_hot sample 2 (seed 2): gain 21.50 dB under 22 dB." in text
     assert "- ff_hot sample 3 (seed 3): power 12.40 mW over 12 mW." in text
     assert "ss_cold sample" not in text.split("Misses")[1].split("Samples")[0]

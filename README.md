@@ -68,6 +68,8 @@ The same run gave these figures, which no row judges:
 | LNTA gm into the running mixer with both TIAs in place, mS | 30.0 | 33.8 | 26.1 | 24.8 | 31.1 | model |
 | amplifier A0 with its network as load, and its pole, kHz | 130, 2380 | 181, 1864 | 124, 2030 | 62, 4186 | 141, 2823 | model (ota_open inside it) |
 
+Two recorded runs outside CI (2026-12-20, schematic with the TIA extracted) stand beside these. The note Mismatch records holds `make mc`: over 12 fixed-seed samples, rx's gain spread 23.41 to 25.58 dB at ff_hot (mean less 3 sigma 22.62 dB) and 27.81 to 30.72 dB at ss_cold, with no sample under 22 dB. The LNTA drew 1.95 to 3.89 mA at ff_hot and 1.46 to 3.93 mA at ss_cold, VCM spread 0.434 to 0.557 V and 0.416 to 0.578 V, and 7 of the 12 ff_hot samples drew 12.51 to 14.44 mW, which no row judges. Those netlists copied MP, MN and the bias units with m and no mult, which widens the spread, so the records are to be run again on the re-designed bias tree. The note LO edge records holds `make lo-edges`: with the LO's edge time (0 to 100%) taken from 40 to 80 and 120 ps, width and gap held, the gain fell by 0.29 and 0.62 dB at ff_hot and by 0.71 and 1.60 dB at ss_cold, to 23.99 and 28.04 dB.
+
 The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.2 dB of the gain from the operating point at every corner, although its supply current, which follows the board DC block's discharge, settles within 2% only 245 to 414 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.40 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI.
 
 S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME, took 16 min 55 s on 8 cores and 108 CPU-minutes (user and system) in its last run, with the model bench and the second circuit fault in it; the run before it, which the figures above and doc/datasheet.md (`make datasheet`) come from, took 16 min 40 s and 108 CPU-minutes and gave the same figures in every row. The note Simulation time lists each bench's share.
@@ -78,14 +80,16 @@ S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance.
 |---|---|
 | `make typ` | every bench of the whole receiver at tt, 1.8 V, 27 C, through `signoff sim`, with the TIA extracted |
 | `make check` | the test command that CI runs: builds the device tables, runs the pytest tests, prints signoff/pending, draws and extracts the TIA, then runs `signoff run` on every configuration in signoff/ |
-| `make corners`, `make mc` | every bench at the five corners; 50 mismatch samples of rx_offset at tt |
+| `make corners` | every bench at the five corners |
+| `make mc` | 50 mismatch samples of rx_offset at tt, and rx over 12 fixed-seed mismatch samples at ff_hot and ss_cold through mismatch/quetia_mismatch.toml with the LNTA on a supply of its own; writes doc/mismatch_records.rst and doc/mismatch_records.csv, misses too (outside CI) |
+| `make lo-edges` | rx at ff_hot and ss_cold with LO edges of 40, 80 and 120 ps (0 to 100%) through lo_edges/quetia_lo_edges.toml; writes doc/lo_edge_records.rst and doc/lo_edge_records.csv, which the datasheet reads (outside CI) |
 | `make layout`, `make layout-plot` | draws the I-channel TIA into build/layout/quetia_tia.gds; rewrites doc/tia_layout.png from it |
 | `make pex` | extracts the assembled TIA and its two leaves through signoff (Magic, capacitance only) into build/extracted/, and folds each leaf's fingers into build/folded/, the netlists that the benches simulate |
 | `make tables` | gm/ID, I_D/W, gm/gds and fT tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt under build/tables/ |
 | `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml (outside CI) |
 | `make plots` | rewrites doc/tia_input_impedance.png and doc/tia_transfer.png from the sizing script, the latter beside tia_ac's extracted TIA (the committed PNGs are this target's output) |
 | `make model` | compiles the Verilog-A model with OpenVAF, runs the model bench at the five corners, then the model's long records (two-tone IM3 across the band, the loop-gain curve beside tia_loop, the gain against baseband frequency beside rx_sweep) at tt and at the corner of lowest gain; writes doc/model_records.rst, doc/model_records.csv and three plots (outside CI) |
-| `make datasheet` | writes doc/datasheet.md and doc/wake_up.png from the last signoff run of each configuration under build/signoff (or `RUNS=folder`), signoff/pending and doc/model_records.csv |
+| `make datasheet` | writes doc/datasheet.md and doc/wake_up.png from the last signoff run of each configuration under build/signoff (or `RUNS=folder`), signoff/pending, doc/model_records.csv, bench/lo.inc and doc/lo_edge_records.csv |
 | `make noise-budget` | rx_noise on the schematic at tt and ff_hot with the TIA's noise by device, for the noise budget (outside CI) |
 | `make crossed` | each block's short benches and rx, rx_wake on the schematic at the ten crossings (outside CI) |
 
@@ -103,8 +107,10 @@ Every target makes the Python venv under build/ from requirements.txt before its
 | bench/ | ngspice decks, one a bench, and the shared LO, reference, load and mixer-source fixtures; bench/model/ holds the model bench's block decks |
 | layout/ | the gdstk script that draws the TIA, its plot script, and the leaves' extraction configuration |
 | model/ | the Verilog-A baseband model and the configuration of make model's transistor sweep |
-| quetia/ | raw-file reader, sine fit, wake-up and settling search, bench post-processing, device tables, Rauch sizing, finger folding of the extraction, the model bench's parameter extraction, the model's records, the datasheet and its wake-up plot |
+| quetia/ | raw-file reader, sine fit, wake-up and settling search, bench post-processing, device tables, Rauch sizing, finger folding of the extraction, the model bench's parameter extraction, the model's records, the mismatch and LO edge records, the datasheet and its wake-up plot |
 | tests/ | pytest tests; tests/cases/ holds the small decks and netlists that they read; tests/faults/ the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossed/ | the crossings of process, supply, temperature and passives, outside CI |
-| doc/ | the datasheet (generated), design review, design failures, baseband model, model records (generated), noise budget, crossed corners, TIA layout, simulation time, plots |
+| mismatch/ | the configuration of make mc's rx over mismatch at ff_hot and ss_cold, outside CI |
+| lo_edges/ | the configuration of make lo-edges' rx against LO edge time at ff_hot and ss_cold, outside CI |
+| doc/ | the datasheet (generated), design review, design failures, baseband model, model records, mismatch records and LO edge records (generated), noise budget, crossed corners, TIA layout, simulation time, plots |
