@@ -102,6 +102,12 @@ gm/ID lookup out of range on pfet_01v8
 Sine fit accepted tones it could not separate
    Two tones 100 Hz apart were fitted over 500 ns. The fit now refuses when the weighted design matrix's smallest singular value is under 1% of its largest.
 
+make mc over the last signoff run
+   make mc ran rx_offset's 50 samples through `signoff sim` with no --out, so they landed in build/signoff/quetia, the folder of the last signoff run that make datasheet reads, and left it holding rx_offset alone. Each of make mc's runs now has its own folder under build/mismatch.
+
+LO edge runs judged by the rows held at tt
+   rx at ff_hot and ss_cold through signoff/quetia.toml with --corner puts those corners in place of every row's, so the active power row, which the specification holds at tt alone, failed at ff_hot (12.40 mW with 40 ps edges) and failed make lo-edges although every gain met 22 dB. make lo-edges now runs the same rx bench through lo_edges/quetia_lo_edges.toml, which holds the gain row alone.
+
 NOISE
 -----
 
