@@ -49,12 +49,13 @@ typ corners: pex
 # rx_mismatch runs quetia_rx with the LNTA on a supply of its own, which the netlist step writes.
 # signoff sim exits 1 on a missed row, so the record is written anyway and the target fails after it.
 MISMATCH := mismatch/quetia_mismatch.toml
+JOBS := 2
 
 mc: pex
 	@status=0; set -x; \
 	$(PYTHON) -m quetia.mismatch netlist || exit 1; \
-	signoff sim $(CONFIG) rx_offset --corner tt --samples 50 -j 2 --out build/mismatch/rx_offset || status=1; \
-	signoff sim $(MISMATCH) rx_mismatch -j 2 --out build/mismatch/rx || status=1; \
+	signoff sim $(CONFIG) rx_offset --corner tt --samples 50 -j $(JOBS) --out build/mismatch/rx_offset || status=1; \
+	signoff sim $(MISMATCH) rx_mismatch -j $(JOBS) --out build/mismatch/rx || status=1; \
 	$(PYTHON) -m quetia.mismatch record --runs build/mismatch/rx --configuration $(MISMATCH) \
 	    --offset-runs build/mismatch/rx_offset --offset-configuration $(CONFIG) || exit 1; \
 	exit $$status
@@ -64,7 +65,7 @@ LO_EDGES := lo_edges/quetia_lo_edges.toml
 
 lo-edges: pex
 	@status=0; set -x; \
-	signoff sim $(LO_EDGES) rx --at lo_edge=40e-12,80e-12,120e-12 -j 2 --out build/lo_edges || status=1; \
+	signoff sim $(LO_EDGES) rx --at lo_edge=40e-12,80e-12,120e-12 -j $(JOBS) --out build/lo_edges || status=1; \
 	$(PYTHON) -m quetia.lo_edges --runs build/lo_edges --configuration $(LO_EDGES) || exit 1; \
 	exit $$status
 
