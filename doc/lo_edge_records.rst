@@ -23,55 +23,55 @@ LO edge records
      - 40
      - 32
      - 0.250
-     - 24.61
-     - 24.61
-     - 24.61
+     - 24.28
+     - 24.28
+     - 24.28
      - +0.00
      - rx, lo_edges/quetia_lo_edges.toml, ff_hot, lo_edge 40 ps, 2026-12-20
    * - ff_hot
      - 80
      - 64
      - 0.375
-     - 24.32
-     - 24.32
-     - 24.32
-     - -0.29
+     - 24.01
+     - 24.01
+     - 24.01
+     - -0.27
      - rx, lo_edges/quetia_lo_edges.toml, ff_hot, lo_edge 80 ps, 2026-12-20
    * - ff_hot
      - 120
      - 96
      - 0.417
-     - 23.99
-     - 23.99
-     - 23.99
-     - -0.62
+     - 23.70
+     - 23.70
+     - 23.70
+     - -0.58
      - rx, lo_edges/quetia_lo_edges.toml, ff_hot, lo_edge 120 ps, 2026-12-20
    * - ss_cold
      - 40
      - 32
      - 0.250
-     - 29.64
-     - 29.65
-     - 29.64
+     - 29.55
+     - 29.55
+     - 29.55
      - +0.00
      - rx, lo_edges/quetia_lo_edges.toml, ss_cold, lo_edge 40 ps, 2026-12-20
    * - ss_cold
      - 80
      - 64
      - 0.375
-     - 28.94
-     - 28.95
-     - 28.94
-     - -0.71
+     - 28.82
+     - 28.83
+     - 28.82
+     - -0.72
      - rx, lo_edges/quetia_lo_edges.toml, ss_cold, lo_edge 80 ps, 2026-12-20
    * - ss_cold
      - 120
      - 96
      - 0.417
-     - 28.04
-     - 28.05
-     - 28.04
-     - -1.60
+     - 27.91
+     - 27.92
+     - 27.91
+     - -1.64
      - rx, lo_edges/quetia_lo_edges.toml, ss_cold, lo_edge 120 ps, 2026-12-20
 
 Every run meets the specification's 22 dB.
