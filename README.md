@@ -68,7 +68,7 @@ The same run gave these figures, which no row judges:
 | LNTA gm into the running mixer with both TIAs in place, mS | 30.0 | 33.8 | 26.1 | 24.8 | 31.1 | model |
 | amplifier A0 with its network as load, and its pole, kHz | 130, 2380 | 181, 1864 | 124, 2030 | 62, 4186 | 141, 2823 | model (ota_open inside it) |
 
-Two recorded runs outside CI (2026-12-20, schematic with the TIA extracted) stand beside these. The note Mismatch records holds `make mc`: over 12 fixed-seed samples, rx's gain spread 23.41 to 25.58 dB at ff_hot (mean less 3 sigma 22.62 dB) and 27.81 to 30.72 dB at ss_cold, with no sample under 22 dB. The LNTA drew 1.95 to 3.89 mA at ff_hot and 1.46 to 3.93 mA at ss_cold, VCM spread 0.434 to 0.557 V and 0.416 to 0.578 V, and 7 of the 12 ff_hot samples drew 12.51 to 14.44 mW, which no row judges. Those netlists copied MP, MN and the bias units with m and no mult, which widens the spread, so the records are to be run again on the re-designed bias tree. The note LO edge records holds `make lo-edges`: with the LO's edge time (0 to 100%) taken from 40 to 80 and 120 ps, width and gap held, the gain fell by 0.29 and 0.62 dB at ff_hot and by 0.71 and 1.60 dB at ss_cold, to 23.99 and 28.04 dB.
+Two recorded runs outside CI (2026-12-20, schematic front end and bias tree with the TIA extracted) stand beside these. The note Mismatch records holds `make mc`: over 12 fixed-seed samples, rx's gain spread 24.09 to 24.59 dB at ff_hot (mean less 3 sigma 23.84 dB) and 29.14 to 29.85 dB at ss_cold, with no sample under 22 dB. The LNTA drew 2.44 to 2.71 mA at ff_hot and 2.23 to 2.59 mA at ss_cold, and VCM spread 0.438 to 0.486 V and 0.471 to 0.540 V. At ff_hot every sample drew 12.02 to 12.78 mW, which no row judges, because the specification holds active power at tt alone. The note LO edge records holds `make lo-edges`: with the LO's edge time (0 to 100%) taken from 40 to 80 and 120 ps, width and gap held, the gain fell by 0.27 and 0.58 dB at ff_hot and by 0.73 and 1.64 dB at ss_cold, to 23.70 and 27.91 dB.
 
 The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.2 dB of the gain from the operating point at every corner, although its supply current, which follows the board DC block's discharge, settles within 2% only 245 to 414 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.40 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI.
 
