@@ -6,16 +6,16 @@ The model, quetia_model in model/quetia_model.va, is a continuous-time Verilog-A
 Equations
 ---------
 
-- LNTA: each RF port has r_lnta_in to ground, so the 50 ohm source divides as RFIN did. The envelope current is gm v + 0.75 gm3 abs(v)^2 v, the fundamental of i = gm v + gm3 v^3, so two in-band tones give their IM3 products.
+- LNTA: each RF port has r_lnta_in to ground, so the 50 ohm source divides as RFIN did. The envelope current is gm v + 0.75 g3 abs(v)^2 v, the fundamental of i = gm v + g3 v^3, so two in-band tones give their IM3 products. g3 is complex: gm3 along gm and gm3_quadrature leading it by 90 degrees at RF. The envelope is the conjugate of RF's, because LO90 lags, so g3 enters as gm3 - j gm3_quadrature.
 - Mixer: each pair is a Norton source of k_mix times the LNTA current, pushed into X_P and drawn from X_N, with r_mix from each X to a floating midpoint. g_iq couples the pairs antisymmetrically: raising X_IP - X_IN draws g_iq/2 per volt from X_QP into X_QN, and raising X_QP - X_QN pushes the same into X_IP. Its sign is the one that mixer_rmix prints, and the LO order sets it.
-- TIA: each channel is the Rauch network as drawn (r_in, r_f, c_f, c_in across the X pair and c_in_cm from each X to ground) around an amplifier of gain a0 and one pole at f_pole, with v_offset at its input and its output common mode at vcm.
+- TIA: each channel is the Rauch network as drawn (r_in, r_f, c_f, c_in across the X pair and c_in_cm from each X to ground) around an amplifier of gain a0 and one pole at f_pole, with v_offset at its input and its output common mode at vcm. The network hangs on return nodes that carry the amplifier's output y; the output ports carry y (1 + bend2 y^2 + bend4 y^4)^(-1/4), a bend after the loop (see Linearity).
 - Enable: a state follows EN with the time constant tau_wake and scales the LNTA current, the amplifiers' gain and the output common mode.
 - The port loop_i adds a voltage in series with the I amplifier's output, so an AC source there opens the differential loop. Benches tie it to ground.
 
 Parameters
 ----------
 
-The model bench (bench model in signoff/quetia.toml) runs at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the TIAs are their folded extraction, and measures every parameter on the blocks at that corner before it runs the model. quetia/model.py holds the extraction.
+The model bench (bench model in signoff/quetia.toml) runs at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the TIAs are their folded extraction, and measures every parameter but the LNTA's cubic on the blocks at that corner before it runs the model. quetia/model.py holds the extraction. The cubic needs 250 ns of a two-tone with the TIAs in place, which would add about 40% to the bench's CPU time, so make model measures it and puts it into the card of its records; the bench's 1 mV tone does not see it, and the bench's model runs with gm3 at zero.
 
 .. list-table::
    :header-rows: 1
@@ -29,15 +29,18 @@ The model bench (bench model in signoff/quetia.toml) runs at each corner through
    * - r_lnta_in, gm, k_mix
      - bench/model/front_end.sp: bias, LNTA, mixer and both TIAs as in quetia_rx, with a 4 mV tone at the LO frequency
      - RFIN and the LNTA's output current fitted at the LO over the last 20 periods of 125 ns; the TIAs' mean input currents, plus what their port voltages draw through r_mix and g_iq, give each pair's short-circuit current
-   * - gm3
-     - bench/model/lnta_sweep.sp: bias, LNTA and mixer with the ports held, the tone stepped from 4 to 400 mV open circuit
-     - gm3/gm from a fit of the LNTA current's fundamental against RFIN to gm + 3/4 gm3 A^2 + 5/8 gm5 A^4, scaled by gm above
+   * - gm3, gm3_quadrature
+     - make model, not the model bench: bench/model/front_end_pair.sp through model/records.toml, the front end as in front_end.sp with two tones 4 MHz either side of the LO at -34 dBm each
+     - the LNTA current's product 12 MHz below the LO, less what gm makes of RFIN's own product, over 3/4 of the cube of the tones at RFIN, with its phase taken from gm's, over the last 250 ns
    * - a0, f_pole
      - bench/ota_open.sp, the amplifier with its network as load
      - a0 at 1 kHz; f_pole gives the one-pole gain that the amplifier has at 10 MHz, the band edge
    * - r_in, r_f, c_in, c_in_cm, c_f
      - bench/model/tia_parts.sp, the network with every port on a 0.5 V source
      - the port currents at 4 MHz with X_P, then A_P, driven
+   * - bend2, bend4
+     - bench/model/tia_two_tone.sp, the TIA alone behind 500 ohm per side with two tones of 62 and of 124 uA each, 3 and 4 MHz
+     - the lower product over the cube of the tones at each level; bend2 and bend4 are then set by Newton steps on the model's own TIA, driven alike, until its products are within 2% of the transistors'
    * - v_offset_i, v_offset_q, vcm
      - bench/model/tia_parts.sp, the TIA behind 500 ohm per side with no signal
      - the output over its DC noise gain; the Q channel takes the I channel's figure

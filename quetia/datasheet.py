@@ -19,6 +19,8 @@ NETLISTS = {"schematic", "layout"}
 TYPICAL = "tt"
 MODEL_BENCH = "model"
 MODEL_ROW = "model_agreement"
+TRANSISTOR_IIP3 = "rx_iip3_lowest_dbm"
+MODEL_IIP3 = "iip3_lowest_dbm"
 BLOCKS = {"quetia_tia_ota": "TIA", "quetia_tia_network": "TIA", "quetia_tia": "TIA", "quetia_lnta": "LNTA",
           "quetia_mixer": "mixer", "quetia_bias": "bias"}
 EXTRACTED_LINE = re.compile(r"^\* (\S+), extracted\b")
@@ -495,6 +497,40 @@ def records_section(records, path):
                     [[name, corner, number(value), unit, source] for name, corner, value, unit, source in rows]))
 
 
+def linearity_section(records, path):
+    """The receiver's input IP3 from the transistors at tt and the model's across the band, from make model's records."""
+    if records is None:
+        return (f"The model's records ({path.name}) are not there, so neither the transistor two-tone nor the model's "
+                "IP3 across the band is quoted.\n")
+    generator, rows = records
+    wanted = [
+        (TRANSISTOR_IIP3, "transistors", "receiver input IP3, tones 3 and 4 MHz above the LO, lowest of the levels"),
+        (MODEL_IIP3, "model", "input IP3, tones 0.25 MHz apart across the band, lowest across it"),
+    ]
+    lines = []
+    for name, source, about in wanted:
+        found = [(corner, value, unit, origin) for row_name, corner, value, unit, origin in rows
+                 if row_name == name and origin.startswith(source)]
+        if not found:
+            raise DatasheetError(f"{path}: no {name} from the {source}; run make model again")
+        if name == TRANSISTOR_IIP3 and TYPICAL not in [corner for corner, *_ in found]:
+            raise DatasheetError(f"{path}: no {name} at {TYPICAL}")
+        lines += [[about, corner, f"{number(value)} {unit}", origin, f"make model ({generator})"]
+                  for corner, value, unit, origin in found]
+    levels = [(row_name, value) for row_name, corner, value, unit, origin in rows
+              if row_name.startswith("rx_im3_") and row_name.endswith("_dbc") and origin.startswith("transistors")]
+    text = ("The receiver's input IP3 comes from its two-tone on the transistors (schematic LNTA, mixer and bias with "
+            "the TIA extracted) at tt, and the model's from its own two-tone across the band at the corners that make "
+            "model runs. The note Model records holds both beside each other and the split of the receiver's IM3 "
+            "between its blocks is in the note Baseband model.\n\n")
+    text += table(["Figure", "Corner", "Value", "Source", "Run"], lines)
+    if levels:
+        text += ("\nTransistor IM3 at each level: "
+                 + ", ".join(f"{name.removeprefix('rx_im3_').removesuffix('_dbc').replace('m', '-')} dBm "
+                             f"{number(value)} dBc" for name, value in levels) + ".\n")
+    return text
+
+
 def curves_section(folder):
     parts = []
     for name, caption in CURVES:
@@ -533,6 +569,8 @@ def render(runs, pending, records, records_path, output_folder):
         NOISE_NOTE,
         "## Model agreement\n",
         model_section(runs),
+        "## Linearity\n",
+        linearity_section(records, records_path),
         "## Model records\n",
         records_section(records, records_path),
         "## Curves\n",

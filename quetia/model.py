@@ -22,39 +22,52 @@ AVAILABLE = 1e-3  # V, available from 50 ohm
 FIT_START = 100e-9
 FIT_PERIODS = 2
 SOURCE_RESISTANCE = 50.0
-STEP_LENGTH = 40e-9  # bench/model/lnta_sweep.sp
-SETTLE_PERIODS = 60
 WINDOW_PERIODS = 20
-STEP_COUNT = 5
 FRONT_END_OPEN = 4e-3  # V, bench/model/front_end.sp
+PAIR = (-4e6, 4e6)  # offsets from the LO, bench/model/front_end_pair.sp
+PAIR_WINDOW = 250e-9
+TIA_TONES = (3e6, 4e6)  # bench/model/tia_two_tone.sp
+TIA_SOURCE = 500.0
+TIA_SETTLE = 1e-6
+TIA_CURRENTS = (62e-6, 124e-6)  # per tone
+CALIBRATION_STEPS = 12
+CALIBRATION_TOLERANCE = 0.02  # of each level's product
 OSDI = Path("build/model/quetia_model.osdi")
 
 
 # LNTA
 
-def transconductance(amplitudes, currents):
-    """gm and gm3 from the fundamental output current at each input amplitude.
+def product_ratio(tone_low, tone_high, product):
+    """The lower third-order product over the cube of its tones, product / (tone_low^2 conj(tone_high)).
 
-    For i = gm v + gm3 v^3 + gm5 v^5, a sine of amplitude A gives a fundamental of
-    (gm + 3/4 gm3 A^2 + 5/8 gm5 A^4) A; the fifth-order term keeps the largest steps
-    from biasing gm3.
+    For y = c1 x + c3 x^3 and tones X1 at f1 and X2 at f2, the product at 2 f1 - f2 is 3/4 c3 X1^2 conj(X2).
     """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if amplitudes.ndim != 1 or amplitudes.shape != currents.shape:
-        raise ModelError("amplitudes and currents must be one-dimensional and of equal length")
-    if len(amplitudes) < 3:
-        raise ModelError(f"{len(amplitudes)} amplitudes cannot give gm, gm3 and gm5")
-    if not np.all(np.isfinite(amplitudes)) or not np.all(np.isfinite(currents)):
-        raise ModelError("amplitudes and currents must be finite")
-    if np.any(amplitudes <= 0) or len(set(amplitudes.tolist())) != len(amplitudes):
-        raise ModelError("amplitudes must be positive and distinct")
-    ratio = currents / amplitudes
-    design = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes**2, 0.625 * amplitudes**4])
-    gm, gm3, _ = np.linalg.lstsq(design, ratio, rcond=None)[0]
-    if not gm > 0:
-        raise ModelError(f"gm of {gm:g} S is not positive")
-    return float(gm), float(gm3)
+    cube = tone_low**2 * np.conj(tone_high)
+    if not abs(cube) > 0:
+        raise ModelError("a tone of the pair is zero")
+    return product / cube
+
+
+def in_place_cubic(voltages, currents):
+    """gm3 along gm and in quadrature, from the pair and its lower product as phasors at f1, f2 and 2 f1 - f2
+    at RFIN and in the LNTA's current.
+
+    The current at the product less what gm turns RFIN's own product into is 3/4 gm3 V1^2 conj(V2), with
+    gm3 complex once its phase is taken relative to gm's; the quadrature part leads.
+    """
+    voltages = np.asarray(voltages, dtype=complex)
+    currents = np.asarray(currents, dtype=complex)
+    if voltages.shape != (3,) or currents.shape != (3,):
+        raise ModelError("the pair and its product are three phasors each")
+    if not np.all(np.isfinite(voltages)) or not np.all(np.isfinite(currents)):
+        raise ModelError("the phasors must be finite")
+    if not (abs(voltages[0]) > 0 and abs(voltages[1]) > 0):
+        raise ModelError("a tone of the pair is missing at RFIN")
+    gm = (currents[0] / voltages[0] + currents[1] / voltages[1]) / 2
+    if not abs(gm) > 0:
+        raise ModelError("the LNTA carries none of the pair")
+    cubic = 4 / 3 * product_ratio(voltages[0], voltages[1], currents[2] - gm * voltages[2]) / (gm / abs(gm))
+    return float(cubic.real), float(cubic.imag)
 
 
 def input_resistance(rfin_amplitude, open_amplitude, source=SOURCE_RESISTANCE):
@@ -65,19 +78,17 @@ def input_resistance(rfin_amplitude, open_amplitude, source=SOURCE_RESISTANCE):
     return source * ratio / (1 - ratio)
 
 
-def lnta_sweep(time, rfin, lnta_current, lo_period, count=STEP_COUNT):
-    """Fundamentals of RFIN and of the LNTA's current over the last WINDOW_PERIODS of each step."""
-    frequency = 1 / lo_period
-    amplitudes, currents = [], []
-    for index in range(count):
-        stop = SETTLE_PERIODS * lo_period + index * STEP_LENGTH
-        start = stop - WINDOW_PERIODS * lo_period
-        try:
-            amplitudes.append(sinefit.fit(time, rfin, [frequency], start, stop).amplitudes[0])
-            currents.append(sinefit.fit(time, lnta_current, [frequency], start, stop).amplitudes[0])
-        except sinefit.SineFitError as error:
-            raise ModelError(f"step {index}: {error}") from None
-    return np.array(amplitudes), np.array(currents)
+def pair_cubic(time, rfin, lnta_current):
+    """gm3 with the TIAs in place, from the pair's lower product over the record's last PAIR_WINDOW."""
+    stop = time[-1]
+    pair = [LO_FREQUENCY + offset for offset in (*PAIR, 2 * PAIR[0] - PAIR[1])]
+    frequencies = [LO_FREQUENCY, *pair, 2 * LO_FREQUENCY - pair[2]]
+    try:
+        at_rfin = sinefit.fit(time, rfin, frequencies, stop - PAIR_WINDOW, stop).phasors[1:4]
+        in_current = sinefit.fit(time, lnta_current, frequencies, stop - PAIR_WINDOW, stop).phasors[1:4]
+    except sinefit.SineFitError as error:
+        raise ModelError(f"front end pair: {error}") from None
+    return in_place_cubic(at_rfin, in_current)
 
 
 def norton_current(ports, voltages, r_mix, g_iq):
@@ -175,6 +186,115 @@ def wake_constant(time, values, enable):
         return 0.0
     last = np.flatnonzero(outside)[-1]
     return float(time[after][last] - enable)
+
+
+def signed_products(levels):
+    """Each level's lower product over the cube of its tones, signed by its part along them."""
+    signed = []
+    for phasors in levels:
+        low, high, lower = np.asarray(phasors, dtype=complex)
+        ratio = product_ratio(low, high, lower)
+        signed.append(math.copysign(abs(ratio), ratio.real))
+    return np.array(signed)
+
+
+def output_stage(levels):
+    """First guess of a3 and a5 of the TIA's outputs, y + a3 y^3 + a5 y^5, from its lower product at two levels.
+
+    levels holds the output phasors at f1, f2 and 2 f1 - f2 at each level. Two equal tones of A each
+    give a product over A^3 of 3/4 a3 + 25/8 a5 A^2.
+    """
+    if len(levels) != 2:
+        raise ModelError("the output stage needs two levels")
+    amplitudes = [(abs(low) ** 2 * abs(high)) ** (1 / 3) for low, high, _ in levels]
+    if not min(amplitudes) > 0:
+        raise ModelError("a TIA level has no output")
+    if not abs(amplitudes[1] - amplitudes[0]) > 0.2 * max(amplitudes):
+        raise ModelError("the two TIA levels are too close to tell a3 from a5")
+    rows = [[0.75, 25 / 8 * amplitude**2] for amplitude in amplitudes]
+    a3, a5 = np.linalg.solve(np.array(rows), signed_products(levels))
+    return float(a3), float(a5)
+
+
+def bends(a3, a5):
+    """bend2 and bend4 of y (1 + bend2 y^2 + bend4 y^4)^(-1/4) with the series y + a3 y^3 + a5 y^5, neither below zero."""
+    bend2 = max(-4 * a3, 0.0)
+    return bend2, max(4 * (5 * bend2**2 / 32 - a5), 0.0)
+
+
+def fit_output_stage(run, targets, guess, steps=CALIBRATION_STEPS, tolerance=CALIBRATION_TOLERANCE):
+    """bend2 and bend4 that make run's signed products meet the targets, by Newton's method on their logarithms.
+
+    run takes a list of (bend2, bend4) and returns, for each, the signed product at every level. Each
+    step is held to a factor of e, because the first-order guess can be several times off.
+    """
+    targets = np.asarray(targets, dtype=float)
+    if not np.all(targets < 0):
+        raise ModelError(f"the TIA's products {targets} do not compress, which the output stage cannot give")
+    present = np.log(np.maximum(np.array(guess, dtype=float), [0.1, 1.0]))
+    for _ in range(steps):
+        cards = [present, present + [0.05, 0], present + [0, 0.05]]
+        values = np.asarray(run([tuple(np.exp(card)) for card in cards]), dtype=float)
+        error = values[0] - targets
+        if np.all(np.abs(error) <= tolerance * np.abs(targets)):
+            return tuple(float(value) for value in np.exp(present))
+        jacobian = np.column_stack([(values[1] - values[0]) / 0.05, (values[2] - values[0]) / 0.05])
+        try:
+            step = np.linalg.solve(jacobian, error)
+        except np.linalg.LinAlgError:
+            raise ModelError("the output stage's products do not move with bend2 and bend4") from None
+        present = present - step / max(1.0, float(np.max(np.abs(step))))
+    raise ModelError(f"the model's TIA products did not meet the transistors' within {steps} steps")
+
+
+def calibration_deck(parameters, cards, osdi, currents=TIA_CURRENTS, tones=TIA_TONES, source=TIA_SOURCE):
+    """The model's I channel at each level for each (bend2, bend4), driven as tia_two_tone drives the TIA."""
+    lines = ["Quetia model, output stage against the TIA's two-tone", "ven en 0 1.8"]
+    for index, (bend2, bend4) in enumerate(cards):
+        card = dict(parameters, gm3=0.0, g_iq=0.0, r_mix=source, bend2=bend2, bend4=bend4)
+        lines.append(f".model stage{index} quetia_model " + " ".join(f"{k}={v:.12g}" for k, v in card.items()))
+        for level, current in enumerate(currents):
+            label = f"s{index}_{level}"
+            # The LNTA is linear here, so rf_i sets the Norton current k_mix gm V(rf_i) into X_IP.
+            amplitude = current / (parameters["k_mix"] * parameters["gm"])
+            lines += [
+                f"vlow_{label} {label}_mid 0 sin(0 {amplitude:.12g} {tones[0]:g})",
+                f"vhigh_{label} {label}_rf {label}_mid sin(0 {amplitude:.12g} {tones[1]:g})",
+                f"n{label} {label}_rf 0 en {label}_ip {label}_in {label}_qp {label}_qn 0 stage{index}",
+            ]
+            for node in ("ip", "in", "qp", "qn"):
+                lines += [f"c{label}_{node} {label}_{node} 0 2p", f"r{label}_{node} {label}_{node} 0 20k"]
+    vectors = [f"{label}" for label in (f"s{i}_{k}" for i in range(len(cards)) for k in range(len(currents)))]
+    lines += [
+        ".options reltol=1e-7 abstol=1e-12 vntol=1e-13",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {osdi}",
+        "tran 1n 2u 0 1n",
+        *[f"let {label} = v({label}_ip) - v({label}_in)" for label in vectors],
+        "set filetype=binary",
+        f"write calibration.raw {' '.join(vectors)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def tia_levels(time, outputs, tones=TIA_TONES, start=TIA_SETTLE):
+    """Output phasors at f1, f2 and 2 f1 - f2 of each level, over one period of the spacing after start."""
+    spacing = tones[1] - tones[0]
+    frequencies = [tones[0], tones[1], 2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
+    # Every harmonic and product to the fifth order is fitted: one left out leaks through the drift term.
+    frequencies += [spacing * k for k in range(1, 31) if spacing * k not in frequencies]
+    levels = []
+    for output in outputs:
+        try:
+            fit = sinefit.fit(time, output, frequencies, start, start + 1 / spacing, drift=True)
+        except sinefit.SineFitError as error:
+            raise ModelError(f"TIA two-tone: {error}") from None
+        levels.append(fit.phasors[:3])
+    return levels
 
 
 # RECEIVER
@@ -279,14 +399,6 @@ def measure(folder, root, header, netlist):
     )
     gm = current / rfin
 
-    # LNTA COMPRESSION
-    # The large steps would drive the TIAs out of range, so they go into the held mixer, and the
-    # model takes the shape of the compression, gm3/gm, from there.
-    run_deck("bench/model/lnta_sweep.sp", folder, root, kit)
-    plot = rawfile.read_plot(folder / "lnta_sweep.raw", "transient")
-    amplitudes, currents = lnta_sweep(plot.scale, plot["v(rfin)"], plot["i(vsense)"], 1 / LO_FREQUENCY)
-    held_gm, held_gm3 = transconductance(amplitudes, currents)
-
     # AMPLIFIER
     run_deck("bench/ota_open.sp", folder, root, kit)
     plot = rawfile.read_plot(folder / "ota_open.raw", "ac")
@@ -301,11 +413,34 @@ def measure(folder, root, header, netlist):
     plot = rawfile.read_plot(folder / "tia_wake.raw", "transient")
     common_mode = (plot["v(w_out_p)"] + plot["v(w_out_n)"]) / 2
     tau_wake = wake_constant(plot.scale, common_mode, 10e-9)
+    parameters = {
+        "r_in": need(found, "r_in_ohm", "tia_parts"), "r_f": r_f, "c_in": need(found, "c_in_f", "tia_parts"),
+        "c_in_cm": need(found, "c_in_cm_f", "tia_parts"), "c_f": need(found, "c_f_f", "tia_parts"),
+        "a0": a0, "f_pole": f_pole,
+    }
+
+    # OUTPUT STAGE
+    # The TIA alone at two levels; bend2 and bend4 are then set so that the model's own TIA gives the
+    # same products, since the series guess misses by up to 2 times at 0.3 V of output.
+    run_deck("bench/model/tia_two_tone.sp", folder, root, kit)
+    plot = rawfile.read_plot(folder / "tia_two_tone.raw", "transient")
+    outputs = [plot[f"v({level}_out_p)"] - plot[f"v({level}_out_n)"] for level in ("l", "h")]
+    levels = tia_levels(plot.scale, outputs)
+    parameters.update(r_lnta_in=input_resistance(rfin, FRONT_END_OPEN), gm=gm, k_mix=short / current)
+
+    def model_products(cards):
+        run_ngspice(folder, "calibration", calibration_deck(parameters, cards, OSDI.name))
+        plot = rawfile.read_plot(folder / "calibration.raw", "transient")
+        return [
+            signed_products(tia_levels(plot.scale, [np.real(plot[f"s{index}_{level}"]) for level in range(2)]))
+            for index in range(len(cards))
+        ]
+
+    bend2, bend4 = fit_output_stage(model_products, signed_products(levels), bends(*output_stage(levels)))
 
     return {
         "r_lnta_in": input_resistance(rfin, FRONT_END_OPEN),
         "gm": gm,
-        "gm3": gm * held_gm3 / held_gm,
         "k_mix": short / current,
         "r_mix": r_mix,
         "g_iq": g_iq,
@@ -316,6 +451,8 @@ def measure(folder, root, header, netlist):
         "c_f": need(found, "c_f_f", "tia_parts"),
         "a0": a0,
         "f_pole": f_pole,
+        "bend2": bend2,
+        "bend4": bend4,
         "v_offset_i": offset,
         "v_offset_q": offset,
         "vcm": need(found, "offset_cm_v", "tia_parts"),
@@ -331,7 +468,6 @@ def receiver_outputs(folder, name):
 PRINTED = {
     "r_lnta_in": ("r_lnta_in_ohm", 1),
     "gm": ("gm_ms", 1e3),
-    "gm3": ("gm3_a_per_v3", 1),
     "k_mix": ("k_mix", 1),
     "r_mix": ("r_mix_ohm", 1),
     "g_iq": ("g_iq_ms", 1e3),
@@ -342,6 +478,8 @@ PRINTED = {
     "c_f": ("c_f_pf", 1e12),
     "a0": ("a0", 1),
     "f_pole": ("f_pole_khz", 1e-3),
+    "bend2": ("bend2_per_v2", 1),
+    "bend4": ("bend4_per_v4", 1),
     "v_offset_i": ("v_offset_mv", 1e3),
     "tau_wake": ("tau_wake_ns", 1e9),
 }
@@ -360,6 +498,7 @@ def main():
         if not (root / OSDI).is_file():
             raise ModelError(f"{OSDI} is missing; make {OSDI} compiles it")
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
+        shutil.copy(root / OSDI, folder / OSDI.name)
         parameters = measure(folder, root, header, netlist)
         # The bias tree's EN inverter is sized for a threshold at half the supply.
         parameters["v_enable"] = 0.5 * float(os.environ["SIGNOFF_VDD"])
@@ -369,7 +508,6 @@ def main():
         transistor = conversion_gain(*receiver_outputs(folder, "receiver"))
 
         # MODEL
-        shutil.copy(root / OSDI, folder / OSDI.name)
         (folder / "model_card.spice").write_text(model_card(parameters))
         run_deck("bench/model/model.sp", folder, root, [".control", f"pre_osdi {OSDI.name}", ".endc"])
         model = conversion_gain(*receiver_outputs(folder, "model"))

@@ -1,4 +1,5 @@
 import argparse
+import datetime
 import json
 import math
 import re
@@ -25,6 +26,16 @@ SPACING = 0.25e6
 LOWER_TONES = [0.5e6 * step for step in range(1, 21)]
 SETTLE = 1e-6
 TRANSIENT_STEP = 1e-9
+
+# TRANSISTOR TWO-TONE
+# bench/model/rx_two_tone.sp: both tones above the LO, fitted over one period of their spacing.
+RX_TONES = (3e6, 4e6)
+RX_SETTLE = 250e-9
+# A third-order product grows 3 dB per dB of input; a slope this far off is listed as a miss.
+SLOPE_TOLERANCE = 0.3
+
+# Measured by make model's front_end_pair with the TIAs in place, not by the model bench.
+IN_PLACE = ("gm3", "gm3_quadrature")
 
 # AC GRID
 # Linear in steps of the spacing, so every IM3 product and every transistor tone falls on a point.
@@ -179,8 +190,9 @@ def _deck(title, parameters, osdi, body, analysis, vectors, raw):
         "ven en 0 1.8",
         *body,
         "",
-        # The cubic term is the only nonlinearity, so Newton's tolerance would read as IM3.
-        ".options reltol=1e-7 abstol=1e-16 vntol=1e-13",
+        # The products lie 60 to 90 dB under the tones, so Newton's tolerance would read as IM3. A tighter
+        # abstol stalls the step on the return nodes' branch currents.
+        ".options reltol=1e-7 abstol=1e-12 vntol=1e-13",
         ".control",
         "set num_threads=1",
         f"pre_osdi {Path(osdi).resolve()}",
@@ -194,28 +206,56 @@ def _deck(title, parameters, osdi, body, analysis, vectors, raw):
     ])
 
 
+def linear_sets(parameters):
+    """The full card, the LNTA's cubic alone, and no nonlinearity at all, each under its label."""
+    return [
+        ("pair", parameters),
+        ("lnta", dict(parameters, bend2=0.0, bend4=0.0)),
+        ("floor", dict(parameters, gm3=0.0, gm3_quadrature=0.0, bend2=0.0, bend4=0.0)),
+    ]
+
+
+def _tone_pair(label, lower, upper, voc):
+    """Two tones above the LO into one instance's sources: cos on rf_i and -sin on rf_q."""
+    lines = []
+    for port, phase in (("i", 90), ("q", 180)):
+        lines += [
+            f"vlower_{port}_{label} {label}_mid_{port} 0 sin(0 {voc!r} {float(lower)!r} 0 0 {phase})",
+            f"vupper_{port}_{label} {label}_source_{port} {label}_mid_{port} sin(0 {voc!r} {float(upper)!r} 0 0 {phase})",
+        ]
+    return lines
+
+
 def two_tone_deck(parameters, osdi, tone_dbm, lowers=LOWER_TONES):
     voc = open_circuit_amplitude(tone_dbm)
     body, vectors = [], {}
-    for linear in (False, True):
-        card = dict(parameters, gm3=0.0) if linear else parameters
-        model = "quetia_rx_linear" if linear else "quetia_rx_model"
-        if linear:
-            body.append(model_card(model, card))
+    for prefix, card in linear_sets(parameters):
+        model = f"quetia_rx_{prefix}"
+        body.append(model_card(model, card))
         for index, lower in enumerate(lowers):
-            label = f"{'floor' if linear else 'pair'}{index}"
-            # cos on rf_i and -sin on rf_q put each tone above the LO.
-            for port, phase in (("i", 90), ("q", 180)):
-                body += [
-                    f"vlower_{port}_{label} {label}_mid_{port} 0 sin(0 {voc!r} {float(lower)!r} 0 0 {phase})",
-                    f"vupper_{port}_{label} {label}_source_{port} {label}_mid_{port} sin(0 {voc!r} {float(lower + SPACING)!r} 0 0 {phase})",
-                ]
+            label = f"{prefix}{index}"
+            body += _tone_pair(label, lower, lower + SPACING, voc)
             body += _instance(label, f"{label}_source_i", f"{label}_source_q", model=model)
             vectors[f"{label}_i"] = f"v({label}_outi_p) - v({label}_outi_n)"
             vectors[f"{label}_q"] = f"v({label}_outq_p) - v({label}_outq_n)"
     stop = SETTLE + 1 / SPACING
     analysis = [f"tran {TRANSIENT_STEP!r} {stop!r} 0 {TRANSIENT_STEP!r}"]
     return _deck("Quetia model two-tone IM3", parameters, osdi, body, analysis, vectors, "two_tone.raw")
+
+
+def receiver_deck(parameters, osdi, levels, tones=RX_TONES):
+    """The model at each level of the transistor two-tone, on the same tones."""
+    body, vectors = [], {}
+    for index, level in enumerate(levels):
+        label = f"level{index}"
+        body += _tone_pair(label, tones[0], tones[1], open_circuit_amplitude(level))
+        body += _instance(label, f"{label}_source_i", f"{label}_source_q")
+        vectors[f"{label}_i"] = f"v({label}_outi_p) - v({label}_outi_n)"
+        vectors[f"{label}_q"] = f"v({label}_outq_p) - v({label}_outq_n)"
+    stop = RX_SETTLE + 1 / (tones[1] - tones[0])
+    analysis = [f"tran {TRANSIENT_STEP!r} {stop!r} 0 {TRANSIENT_STEP!r}"]
+    return _deck("Quetia model two-tone at the receiver's levels", parameters, osdi, body, analysis, vectors,
+                 "receiver_two_tone.raw")
 
 
 def gain_deck(parameters, osdi):
@@ -270,6 +310,7 @@ class ToneResult:
     iip3_dbm: float
     floor_dbc: float
     exact_dbc: float
+    lnta_dbc: float
 
 
 def above_phasors(plot, label, frequencies, start, stop):
@@ -290,11 +331,12 @@ def exact_im3_dbc(parameters, gain_table, lower, tone_dbm):
     where a is each tone's amplitude at the LNTA input; the tones themselves also carry
     2.25 gm3 a^3 of compression. gain_table maps signed offset to the AC gain from available voltage.
     """
-    gm, gm3, resistance = parameters["gm"], parameters["gm3"], parameters["r_lnta_in"]
+    gm, resistance = parameters["gm"], parameters["r_lnta_in"]
+    gm3 = complex(parameters["gm3"], -parameters["gm3_quadrature"])
     amplitude = open_circuit_amplitude(tone_dbm) * resistance / (resistance + SOURCE_OHMS)
     upper = lower + SPACING
-    tone_current = gm * amplitude + 2.25 * gm3 * amplitude**3
-    product_current = 0.75 * gm3 * amplitude**3
+    tone_current = abs(gm * amplitude + 2.25 * gm3 * amplitude**3)
+    product_current = 0.75 * abs(gm3) * amplitude**3
     worst = -np.inf
     for tone, product in ((lower, 2 * lower - upper), (upper, 2 * upper - lower)):
         # A product below zero offset would be a tone below the LO.
@@ -314,15 +356,78 @@ def two_tone(plot, tone_dbm, exact, lowers=LOWER_TONES):
             raise RecordsError(f"the pair at {lower:g} Hz puts a product at or below the LO")
         frequencies = [lower, upper, *products]
         ratios = []
-        for label in (f"pair{index}", f"floor{index}"):
+        for prefix, _ in linear_sets({}):
             tone_low, tone_high, product_low, product_high = np.abs(
-                above_phasors(plot, label, frequencies, start, stop)
+                above_phasors(plot, f"{prefix}{index}", frequencies, start, stop)
             )
             ratios.append(max(product_low / tone_low, product_high / tone_high))
-        im3 = 20 * np.log10(ratios[0])
-        floor = 20 * np.log10(max(ratios[1], 1e-300))
-        results.append(ToneResult(lower, im3, tone_dbm - im3 / 2, floor, exact[index]))
+        im3, lnta, floor = (20 * np.log10(max(ratio, 1e-300)) for ratio in ratios)
+        results.append(ToneResult(lower, im3, tone_dbm - im3 / 2, floor, exact[index], lnta))
     return results
+
+
+@dataclass
+class Level:
+    dbm: float
+    im3_dbc: float
+    tone_v: float
+
+    @property
+    def iip3_dbm(self):
+        return self.dbm - self.im3_dbc / 2
+
+
+def receiver_im3(time, in_phase, quadrature, level, tones=RX_TONES, start=RX_SETTLE):
+    """IM3 above the LO, the larger product over its neighbouring tone, with the sidebands separated."""
+    spacing = tones[1] - tones[0]
+    products = [2 * tones[0] - tones[1], 2 * tones[1] - tones[0]]
+    frequencies = [*tones, *products]
+    # Every harmonic and product to the fifth order is fitted: one left out leaks through the drift term.
+    frequencies += [spacing * k for k in range(1, 31) if spacing * k not in frequencies]
+    try:
+        fits = [sinefit.fit(time, values, frequencies, start, start + 1 / spacing, drift=True)
+                for values in (in_phase, quadrature)]
+    except sinefit.SineFitError as error:
+        raise RecordsError(f"two-tone at {level:g} dBm: {error}") from None
+    above = np.abs(sinefit.sidebands(fits[0].phasors[:4], fits[1].phasors[:4], above=ABOVE)[0])
+    if not np.all(above[:2] > 0):
+        raise RecordsError(f"two-tone at {level:g} dBm: a tone is missing")
+    ratio = max(above[2] / above[0], above[3] / above[1])
+    return Level(level, float(20 * np.log10(max(ratio, 1e-300))), float(np.mean(above[:2])))
+
+
+def slopes(levels):
+    """Growth of the product, dB per dB of input, between each pair of neighbouring levels."""
+    levels = sorted(levels, key=lambda level: level.dbm)
+    if len(levels) < 2:
+        raise RecordsError(f"{len(levels)} levels cannot give a slope")
+    return [
+        (low.dbm, high.dbm, 1 + (high.im3_dbc - low.im3_dbc) / (high.dbm - low.dbm))
+        for low, high in zip(levels, levels[1:])
+    ]
+
+
+def transistor_runs(folder, corner=TYPICAL):
+    """Level and raw file of each rx_two_tone run that signoff sim --at left under folder."""
+    runs = {}
+    for run in sorted(Path(folder, "spec", "rx_two_tone").glob(f"{corner}_tone_dbm_*")):
+        try:
+            level = float(run.name.removeprefix(f"{corner}_tone_dbm_"))
+        except ValueError:
+            raise RecordsError(f"{run}: no level in the folder's name") from None
+        deck = run / "run.sp"
+        set_levels = re.findall(r"^\.param tone_dbm=(\S+)\s*$", deck.read_text(), re.MULTILINE) if deck.is_file() else []
+        if not set_levels or any(float(value) != level for value in set_levels):
+            raise RecordsError(f"{deck}: does not set tone_dbm to {level:g}")
+        runs[level] = run / "rx_two_tone.raw"
+    if len(runs) < 2:
+        raise RecordsError(f"{folder}: {len(runs)} rx_two_tone runs at {corner}, two levels or more are needed")
+    return dict(sorted(runs.items()))
+
+
+def in_place_gm3(folder, corner):
+    plot = rawfile.read_plot(Path(folder) / "spec" / "front_end_pair" / corner / "front_end_pair.raw", "transient")
+    return model_bench.pair_cubic(plot.scale, plot["v(rfin)"], plot["i(vsense)"])
 
 
 # LOOP GAIN
@@ -406,7 +511,8 @@ def _megahertz(value):
 
 
 def write_csv(path, figures):
-    lines = ["# generated by python -m quetia.records (make model); do not edit", "name,corner,value,unit,source"]
+    lines = [f"# generated by python -m quetia.records (make model) on {datetime.date.today().isoformat()}; do not edit",
+             "name,corner,value,unit,source"]
     lines += [f"{item.name},{item.corner},{item.value:.6g},{item.unit},{item.source}" for item in figures]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -418,10 +524,13 @@ def _list_table(header, rows):
     return lines
 
 
-def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, tone_dbm, note):
+def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, tone_dbm, note, two_tone_rows,
+              growth, in_place):
     summary = {}
     for item in figures:
         if item.name.startswith("gain_") and item.name != "gain_error_worst_db":
+            continue
+        if item.name.startswith("rx_im3_") or item.name.endswith("_in_place"):
             continue
         row = summary.setdefault((item.name, item.source), {"about": item.about})
         row[item.corner] = f"{item.value:.2f} {item.unit}{item.detail}"
@@ -433,6 +542,18 @@ def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, ton
         ["Offset from the LO, MHz", "rx_sweep, extracted TIA, dB", "model, dB", "model less transistors, dB"],
         [[f"{offset / 1e6:+g}", f"{measured:.2f}", f"{modelled:.2f}", f"{modelled - measured:+.2f}"]
          for offset, measured, modelled in gain_rows],
+    )
+    receiver = _list_table(
+        ["Level per tone, dBm", "IM3, transistors, dBc", "IM3, model, dBc", "input IP3, transistors, dBm",
+         "input IP3, model, dBm"],
+        [[f"{ours.dbm:g}", f"{ours.im3_dbc:.2f}", f"{theirs.im3_dbc:.2f}", f"{ours.iip3_dbm:.2f}",
+          f"{theirs.iip3_dbm:.2f}"] for ours, theirs in two_tone_rows],
+    )
+    growth_text = "; ".join(f"{slope:.2f} dB per dB from {low:g} to {high:g} dBm" for low, high, slope in growth)
+    cubic_table = _list_table(
+        ["Corner", *in_place],
+        [["gm3 along gm, A/V^3", *[f"{along:.4g}" for along, _ in in_place.values()]],
+         ["gm3 in quadrature, A/V^3", *[f"{quadrature:.4g}" for _, quadrature in in_place.values()]]],
     )
     names = list(parameters[corners[0]])
     parameter_table = _list_table(
@@ -451,15 +572,23 @@ def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, ton
         "`make model` writes this note, its plots and model_records.csv, which the datasheet reads.",
         "",
         *([note, ""] if note else []),
-        f"- Two-tone IM3: tones {_megahertz(SPACING)} MHz apart, both above the LO, each of {tone_dbm:g} dBm "
-        f"available from 50 ohm, with the lower tone stepped from {_megahertz(LOWER_TONES[0])} to "
+        "- LNTA cubic in place: gm3 from front_end_pair through model/records.toml at every corner: the front "
+        "end of quetia_rx with both TIAs extracted, two tones 4 MHz either side of the LO at -34 dBm each, and "
+        "the LNTA current's product 12 MHz below the LO over the last 250 ns, taken along gm and in quadrature. "
+        "The model bench does not measure them; the records put these figures into the model's card.",
+        f"- Receiver two-tone at {TYPICAL}: {runs['rx_two_tone']}, the outputs fitted over 1 us after "
+        f"{RX_SETTLE * 1e9:g} ns, with the model on the same tones and levels. The product should grow 3 dB per dB "
+        f"of input; a slope more than {SLOPE_TOLERANCE:g} dB per dB away is listed as a failure.",
+        f"- Two-tone IM3 across the band: tones {_megahertz(SPACING)} MHz apart, both above the LO, each of "
+        f"{tone_dbm:g} dBm available from 50 ohm, with the lower tone stepped from {_megahertz(LOWER_TONES[0])} to "
         f"{_megahertz(LOWER_TONES[-1])} MHz. The model runs in transient and each output is fitted over one "
         f"{1e6 / SPACING:g} us period of the spacing after {SETTLE * 1e6:g} us. IM3 is the larger product over "
         "its neighbouring tone, with the sidebands separated from I and Q. The input IP3 is the tone level less "
-        "half the IM3 in dBc. The cubic term is the model's only nonlinearity and acts on the input envelope "
-        "ahead of a linear network, so the exact IM3 follows from the model's AC gain at each product. Each "
-        f"pair must agree with it within {IM3_CHECK_DB:g} dB and stand {FLOOR_MARGIN_DB:g} dB above the same run "
-        "with gm3 set to zero.",
+        "half the IM3 in dBc. The model bends in the LNTA's cubic and in the amplifiers' output stage (bend2, bend4). "
+        "The cubic alone acts on the input envelope ahead of a linear network, so with bend2 and bend4 at zero the "
+        "exact IM3 follows from the model's AC gain at each product; that run must agree with it within "
+        f"{IM3_CHECK_DB:g} dB, and the full run must stand {FLOOR_MARGIN_DB:g} dB above the run with no "
+        "nonlinearity.",
         f"- Loop gain: the I TIA's differential loop, opened at the model's loop_i port, beside {runs['tia_loop']} at "
         "the same corner. The model's amplifier has one pole, so its phase near the unity-gain frequency is not "
         "the transistors'.",
@@ -471,6 +600,15 @@ def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, ton
         "-------",
         "",
         *results,
+        "",
+        f"Receiver two-tone at {TYPICAL}, tones 3 and 4 MHz above the LO. The product grows {growth_text} "
+        "(transistors).",
+        "",
+        *receiver,
+        "",
+        "LNTA gm3 with the TIAs in place (front_end_pair, transistors with the TIA extracted):",
+        "",
+        *cubic_table,
         "",
         f"Conversion gain at {TYPICAL}:",
         "",
@@ -516,7 +654,7 @@ def plot_im3(path, results, tone_dbm):
     for corner, rows in results.items():
         lower = [row.lower / 1e6 for row in rows]
         line, = top.plot(lower, [row.im3_dbc for row in rows], marker="o", markersize=3, label=corner)
-        top.plot(lower, [row.floor_dbc for row in rows], linestyle=":", color=line.get_color(), label=f"{corner}, gm3 = 0 (floor)")
+        top.plot(lower, [row.floor_dbc for row in rows], linestyle=":", color=line.get_color(), label=f"{corner}, no nonlinearity (floor)")
         bottom.plot(lower, [row.iip3_dbm for row in rows], marker="o", markersize=3, label=corner)
     top.set_ylabel("IM3, dBc")
     top.legend(fontsize=7, ncol=2)
@@ -585,10 +723,11 @@ def plot_gains(path, model_offsets, model_db, transistor):
 def records(arguments):
     names = model_parameter_names(arguments.source)
     corners = corner_names(arguments.limits)
+    benched = [name for name in names if name not in IN_PLACE]
     parameters, gains = {}, {}
     for corner in corners:
         path = Path(arguments.bench) / "spec" / "model" / corner / "parameters.json"
-        parameters[corner], gains[corner] = read_parameters(path, corner, names)
+        parameters[corner], gains[corner] = read_parameters(path, corner, benched)
     chosen = pick_corners(gains)
     osdi = Path(arguments.osdi)
     if not osdi.is_file():
@@ -597,6 +736,17 @@ def records(arguments):
     figures, failures = [], []
     im3, loops = {}, {}
     typical_gains = None
+    two_tone_rows, growth, runs_by_level = [], [], {}
+
+    # LNTA CUBIC IN PLACE
+    for corner in corners:
+        parameters[corner]["gm3"], parameters[corner]["gm3_quadrature"] = in_place_gm3(arguments.pair, corner)
+        figures += [
+            Figure("gm3_in_place", corner, parameters[corner]["gm3"], "A/V^3", "transistors, extracted TIA",
+                   "LNTA gm3 along gm, TIAs in place (front_end_pair)"),
+            Figure("gm3_quadrature_in_place", corner, parameters[corner]["gm3_quadrature"], "A/V^3",
+                   "transistors, extracted TIA", "LNTA gm3 in quadrature, TIAs in place (front_end_pair)"),
+        ]
     for corner in chosen:
         work = Path(arguments.work) / corner
         card = parameters[corner]
@@ -623,16 +773,58 @@ def records(arguments):
                    f"input IP3, lower tone {_megahertz(rows[-1].lower)} MHz"),
         ]
         for row in rows:
-            if abs(row.im3_dbc - row.exact_dbc) > IM3_CHECK_DB:
+            if abs(row.lnta_dbc - row.exact_dbc) > IM3_CHECK_DB:
                 failures.append(
-                    f"IM3 at {corner}, lower tone {_megahertz(row.lower)} MHz: transient {row.im3_dbc:.2f} dBc "
-                    f"against the exact {row.exact_dbc:.2f} dBc (model)"
+                    f"IM3 at {corner}, lower tone {_megahertz(row.lower)} MHz: transient {row.lnta_dbc:.2f} dBc "
+                    f"from the LNTA's cubic alone against the exact {row.exact_dbc:.2f} dBc (model)"
                 )
             if row.im3_dbc - row.floor_dbc < FLOOR_MARGIN_DB:
                 failures.append(
                     f"IM3 at {corner}, lower tone {_megahertz(row.lower)} MHz: {row.im3_dbc:.1f} dBc stands "
-                    f"only {row.im3_dbc - row.floor_dbc:.1f} dB above the run with gm3 zero (model)"
+                    f"only {row.im3_dbc - row.floor_dbc:.1f} dB above the run with no nonlinearity (model)"
                 )
+
+        # RECEIVER TWO-TONE
+        if corner == TYPICAL:
+            runs_by_level = transistor_runs(arguments.two_tone)
+            transistor = []
+            for level, raw in runs_by_level.items():
+                plot = rawfile.read_plot(raw, "transient")
+                transistor.append(receiver_im3(
+                    plot.scale, plot["v(outi_p)"] - plot["v(outi_n)"], plot["v(outq_p)"] - plot["v(outq_n)"], level,
+                ))
+            plot = run_ngspice(receiver_deck(card, osdi, list(runs_by_level)), work, "receiver_two_tone.raw")
+            modelled = [
+                receiver_im3(plot.scale, np.real(plot[f"level{index}_i"]), np.real(plot[f"level{index}_q"]), level)
+                for index, level in enumerate(runs_by_level)
+            ]
+            two_tone_rows = list(zip(transistor, modelled))
+            for ours, theirs in two_tone_rows:
+                name = f"m{abs(ours.dbm):g}" if ours.dbm < 0 else f"{ours.dbm:g}"
+                about = f"receiver IM3, tones 3 and 4 MHz above the LO, {ours.dbm:g} dBm each"
+                figures += [
+                    Figure(f"rx_im3_{name}_dbc", TYPICAL, ours.im3_dbc, "dBc", "transistors, extracted TIA", about),
+                    Figure(f"rx_im3_{name}_dbc", TYPICAL, theirs.im3_dbc, "dBc", "model", about),
+                ]
+            growth = slopes(transistor)
+            for low, high, slope in growth:
+                figures.append(Figure(
+                    f"rx_im3_slope_m{abs(low):g}_m{abs(high):g}", TYPICAL, slope, "dB/dB", "transistors, extracted TIA",
+                    f"receiver IM3 product's growth from {low:g} to {high:g} dBm",
+                ))
+                if abs(slope - 3) > SLOPE_TOLERANCE:
+                    failures.append(
+                        f"receiver two-tone at {TYPICAL}: the product grows {slope:.2f} dB per dB from {low:g} to "
+                        f"{high:g} dBm, not 3 (transistors, extracted TIA)"
+                    )
+            lowest = min(transistor, key=lambda level: level.iip3_dbm)
+            lowest_model = min(modelled, key=lambda level: level.iip3_dbm)
+            figures += [
+                Figure("rx_iip3_lowest_dbm", TYPICAL, lowest.iip3_dbm, "dBm", "transistors, extracted TIA",
+                       "receiver input IP3, lowest of the levels", f" (at {lowest.dbm:g} dBm)"),
+                Figure("rx_iip3_lowest_dbm", TYPICAL, lowest_model.iip3_dbm, "dBm", "model",
+                       "receiver input IP3, lowest of the levels", f" (at {lowest_model.dbm:g} dBm)"),
+            ]
 
         # LOOP
         model = model_loop(run_ngspice(loop_deck(card, osdi), work, "loop.raw"))
@@ -697,10 +889,14 @@ def records(arguments):
         "rx_sweep": f"rx_sweep through model/records.toml, {len(tones)} tones of {vavail * 1e3:g} mV available "
                     f"from {min(abs(tone) for tone in tones) / 1e6:g} to {max(abs(tone) for tone in tones) / 1e6:g} MHz "
                     "on both sides, with the TIA extracted",
-        "parameters": f"{arguments.bench}/spec/model/CORNER/parameters.json",
+        "parameters": f"{arguments.bench}/spec/model/CORNER/parameters.json, with gm3 from front_end_pair",
+        "rx_two_tone": "rx_two_tone through model/records.toml, quetia_rx with the TIAs extracted, "
+                       f"reltol 1e-6, at {', '.join(f'{level:g}' for level in runs_by_level)} dBm per tone",
     }
     chosen_parameters = {corner: parameters[corner] for corner in chosen}
-    write_rst(doc / "model_records.rst", figures, gain_rows, failures, chosen, chosen_parameters, runs, arguments.tone_dbm, arguments.note)
+    write_rst(doc / "model_records.rst", figures, gain_rows, failures, chosen, chosen_parameters, runs, arguments.tone_dbm,
+              arguments.note, two_tone_rows, growth,
+              {corner: (parameters[corner]["gm3"], parameters[corner]["gm3_quadrature"]) for corner in corners})
     return figures, failures
 
 
@@ -709,13 +905,15 @@ def parser():
     main.add_argument("--bench", default="build/model/bench", help="the model bench's output folder")
     main.add_argument("--tia-loop", default="build/model/tia_loop", help="tia_loop's output folder")
     main.add_argument("--rx-sweep", default="build/model/rx_sweep", help="rx_sweep's output folder")
+    main.add_argument("--pair", default="build/model/front_end_pair", help="front_end_pair's output folder")
+    main.add_argument("--two-tone", default="build/model/rx_two_tone", help="rx_two_tone's output folder")
     main.add_argument("--osdi", default="build/model/quetia_model.osdi")
     main.add_argument("--work", default="build/model/records", help="folder for the model's decks and raw files")
     main.add_argument("--doc", default="doc")
     main.add_argument("--source", default="model/quetia_model.va")
     main.add_argument("--limits", default="signoff/quetia.limits.toml", help="the corners")
     main.add_argument("--sweep-config", default="model/records.toml")
-    main.add_argument("--tone-dbm", type=float, default=-20, help="available power of each tone of the pair")
+    main.add_argument("--tone-dbm", type=float, default=-34, help="available power of each tone of the pair")
     main.add_argument("--note", default="", help="a sentence for the note, such as where the parameters came from")
     return main
 

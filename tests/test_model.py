@@ -13,42 +13,126 @@ def sine_record(amplitude, frequency=1e9, periods=20, points=4000):
 
 # LNTA
 
-def test_transconductance_recovers_a_cubic():
-    gm, gm3 = 30e-3, -0.05
-    amplitudes, currents = [], []
-    for amplitude in (0.004, 0.1, 0.2, 0.3, 0.4):
-        time, voltage = sine_record(amplitude)
-        current = gm * voltage + gm3 * voltage**3
-        fit = sinefit.fit(time, current, [1e9], time[0], time[-1])
-        amplitudes.append(amplitude)
-        currents.append(fit.amplitudes[0])
-    found_gm, found_gm3 = model.transconductance(amplitudes, currents)
-    assert found_gm == pytest.approx(gm, rel=1e-4)
-    assert found_gm3 == pytest.approx(gm3, rel=1e-3)
+def cubic_phasors(gm3, gm=30e-3 * np.exp(0.5j), voltages=(9e-3, 8e-3 * np.exp(1j), 2e-6 * np.exp(2j))):
+    """RFIN and LNTA current phasors at f1, f2 and 2 f1 - f2 for i = gm v + gm3 v^3 (gm may carry a phase)."""
+    v1, v2, vp = voltages
+    product = gm * vp + 0.75 * gm3 * v1**2 * np.conj(v2) * gm / abs(gm)
+    return np.array([v1, v2, vp]), np.array([gm * v1, gm * v2, product])
 
 
-def test_transconductance_with_a_fifth_order_term():
-    amplitudes = np.array([0.004, 0.1, 0.2, 0.3, 0.4])
-    currents = (30e-3 + 0.75 * 0.2 * amplitudes**2 + 0.625 * -3.0 * amplitudes**4) * amplitudes
-    gm, gm3 = model.transconductance(amplitudes, currents)
-    assert gm == pytest.approx(30e-3, rel=1e-9)
-    assert gm3 == pytest.approx(0.2, rel=1e-6)
-
-
-@pytest.mark.parametrize(
-    "amplitudes, currents",
-    [
-        ([0.1, 0.2], [1e-3, 2e-3]),
-        ([0.1, 0.1, 0.2], [1e-3, 1e-3, 2e-3]),
-        ([0.0, 0.1, 0.2], [0.0, 1e-3, 2e-3]),
-        ([0.1, 0.2, 0.3], [1e-3, float("nan"), 3e-3]),
-        ([0.1, 0.2, 0.3], [1e-3, 2e-3]),
-        ([0.1, 0.2, 0.3], [-1e-3, -2e-3, -3e-3]),
-    ],
-)
-def test_transconductance_refuses_bad_sweeps(amplitudes, currents):
+def test_product_ratio_of_a_cubic():
+    x1, x2 = 0.1 * np.exp(0.3j), 0.12 * np.exp(-1.1j)
+    assert model.product_ratio(x1, x2, 0.75 * -2.0 * x1**2 * np.conj(x2)) == pytest.approx(0.75 * -2.0)
     with pytest.raises(model.ModelError):
-        model.transconductance(amplitudes, currents)
+        model.product_ratio(0, x2, 1e-6)
+
+
+@pytest.mark.parametrize("gm3", [0.15, -0.03])
+def test_in_place_cubic_recovers_a_cubic_along_gm(gm3):
+    voltages, currents = cubic_phasors(gm3)
+    along, quadrature = model.in_place_cubic(voltages, currents)
+    assert along == pytest.approx(gm3, rel=1e-9) and abs(quadrature) < 1e-9 * abs(gm3)
+
+
+@pytest.mark.parametrize("angle", [0.7, -0.7, 2.4])
+def test_in_place_cubic_splits_a_cubic_off_gm(angle):
+    voltages, currents = cubic_phasors(0.0)
+    gm = currents[0] / voltages[0]
+    currents[2] += 0.75 * 0.1 * np.exp(1j * angle) * voltages[0] ** 2 * np.conj(voltages[1]) * gm / abs(gm)
+    along, quadrature = model.in_place_cubic(voltages, currents)
+    assert along == pytest.approx(0.1 * math.cos(angle), rel=1e-9)
+    assert quadrature == pytest.approx(0.1 * math.sin(angle), rel=1e-9)
+
+
+@pytest.mark.parametrize("voltages, currents", [
+    ([1e-3, 1e-3], [3e-5, 3e-5]),
+    ([0, 1e-3, 1e-9], [0, 3e-5, 1e-10]),
+    ([1e-3, 1e-3, 1e-9], [0, 0, 0]),
+    ([1e-3, float("nan"), 1e-9], [3e-5, 3e-5, 1e-10]),
+])
+def test_in_place_cubic_refuses_bad_phasors(voltages, currents):
+    with pytest.raises(model.ModelError):
+        model.in_place_cubic(voltages, currents)
+
+
+def test_pair_cubic_from_a_record():
+    time = np.arange(0, 350e-9, 10e-12)
+    lower, upper = 956e6, 964e6
+    gm, gm3 = 30e-3, 0.15
+    rfin = 9e-3 * np.sin(2 * np.pi * lower * time) + 9e-3 * np.sin(2 * np.pi * upper * time + 0.4)
+    # LO feedthrough in the current must not read as a product.
+    current = gm * rfin + gm3 * rfin**3 + 1e-3 * np.sin(2 * np.pi * 960e6 * time)
+    along, quadrature = model.pair_cubic(time, rfin, current)
+    assert along == pytest.approx(gm3, rel=0.01) and abs(quadrature) < 0.01 * gm3
+    assert model.pair_cubic(time, rfin, gm * rfin - gm3 * rfin**3)[0] == pytest.approx(-gm3, rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.pair_cubic(time[:1000], rfin[:1000], current[:1000])
+
+
+# TIA OUTPUT STAGE
+
+def levels_for(a3, a5, amplitudes=(0.15, 0.3)):
+    levels = []
+    for amplitude in amplitudes:
+        low, high = amplitude * np.exp(0.2j), amplitude * np.exp(-0.9j)
+        product = (0.75 * a3 + 25 / 8 * a5 * amplitude**2) * low**2 * np.conj(high)
+        levels.append([low, high, product])
+    return levels
+
+
+@pytest.mark.parametrize("a3, a5", [(-0.46, -2.7), (0.3, -1.0)])
+def test_output_stage_recovers_a3_and_a5(a3, a5):
+    assert model.output_stage(levels_for(a3, a5)) == pytest.approx((a3, a5), rel=1e-6)
+
+
+def test_output_stage_refuses_one_level_or_close_levels():
+    with pytest.raises(model.ModelError):
+        model.output_stage(levels_for(-0.5, -2)[:1])
+    with pytest.raises(model.ModelError):
+        model.output_stage(levels_for(-0.5, -2, amplitudes=(0.15, 0.151)))
+
+
+def test_signed_products_follow_the_bend():
+    signed = model.signed_products(levels_for(-0.5, 0.0))
+    assert np.all(signed < 0) and signed[0] == pytest.approx(-0.375, rel=1e-9)
+    assert np.all(model.signed_products(levels_for(0.5, 0.0)) > 0)
+
+
+def bent_run(cards):
+    # A made-up run in which the bends act with a cross term, as the loop's own bend gives.
+    return [[-0.19 * b2 + 0.01 * b2**2 - 0.02 * b4, -0.19 * b2 + 0.04 * b2**2 - 0.08 * b4] for b2, b4 in cards]
+
+
+@pytest.mark.parametrize("guess", [(1.0, 2.0), (0.5, 40.0), (0.0, 0.0)])
+def test_fit_output_stage_meets_a_bent_target(guess):
+    truth = (1.6, 3.2)
+    found = model.fit_output_stage(bent_run, bent_run([truth])[0], guess)
+    assert found == pytest.approx(truth, rel=0.05)
+
+
+def test_fit_output_stage_fails_when_it_cannot_move_or_the_target_expands():
+    with pytest.raises(model.ModelError):
+        model.fit_output_stage(lambda cards: [[-1.0, -2.0] for _ in cards], [-0.5, -0.5], (1.0, 2.0))
+    with pytest.raises(model.ModelError):
+        model.fit_output_stage(bent_run, [0.1, -0.2], (1.0, 2.0))
+
+
+def test_bends_from_the_series():
+    assert model.bends(-0.4, 0.0) == pytest.approx((1.6, 4 * 5 * 1.6**2 / 32))
+    assert model.bends(0.3, 2.0) == (0.0, 0.0)
+
+
+def test_tia_levels_from_a_record():
+    time = np.linspace(0, 2e-6, 2001)
+    outputs = []
+    for scale in (1, 2):
+        outputs.append(0.1 * scale * (np.cos(2 * np.pi * 3e6 * time) + np.cos(2 * np.pi * 4e6 * time))
+                       + 1e-4 * scale**3 * np.cos(2 * np.pi * 2e6 * time + 0.5) + 0.01 * np.cos(2 * np.pi * 1e6 * time))
+    levels = model.tia_levels(time, outputs)
+    assert np.abs(levels[0]) == pytest.approx([0.1, 0.1, 1e-4], rel=1e-3)
+    assert np.abs(levels[1]) == pytest.approx([0.2, 0.2, 8e-4], rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.tia_levels(time[:1500], outputs)
 
 
 def test_input_resistance():

@@ -2,20 +2,24 @@ import json
 import math
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
 
 from conftest import ROOT, write_raw
-from quetia import records
+from quetia import model as model_bench
+from quetia import rawfile, records
 from quetia.rawfile import Plot
 
 NAMES = records.model_parameter_names(ROOT / "model" / "quetia_model.va")
 TYPICAL = {
-    "r_lnta_in": 130, "gm": 0.055, "gm3": -2.0, "k_mix": 0.2251, "r_mix": 532, "g_iq": 0.0,
+    "r_lnta_in": 130, "gm": 0.055, "gm3": -2.0, "gm3_quadrature": 0.0, "k_mix": 0.2251, "r_mix": 532, "g_iq": 0.0,
     "r_in": 600, "r_f": 1200, "c_in": 14.3e-12, "c_in_cm": 0.95e-12, "c_f": 4.42e-12, "a0": 300,
-    "f_pole": 1e6, "v_offset_i": 0, "v_offset_q": 0, "vcm": 0.5, "tau_wake": 50e-9, "v_enable": 0.9,
+    "f_pole": 1e6, "bend2": 0.0, "bend4": 0.0, "v_offset_i": 0, "v_offset_q": 0, "vcm": 0.5, "tau_wake": 50e-9,
+    "v_enable": 0.9,
 }
+BENCHED = [name for name in NAMES if name not in records.IN_PLACE]
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +34,8 @@ def osdi(tmp_path_factory):
 def write_parameters(folder, corner, gain, parameters=None, **changes):
     path = folder / "spec" / "model" / corner / "parameters.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    content = {"corner": corner, "parameters": dict(parameters or TYPICAL), "gain_transistor_db": gain, **changes}
+    parameters = {name: value for name, value in (parameters or TYPICAL).items() if name not in records.IN_PLACE}
+    content = {"corner": corner, "parameters": parameters, "gain_transistor_db": gain, **changes}
     path.write_text(json.dumps(content))
     return path
 
@@ -43,8 +48,8 @@ def test_the_typical_set_names_every_model_parameter():
 
 def test_parameters_are_read(tmp_path):
     path = write_parameters(tmp_path, "ff_hot", 24.61, dict(TYPICAL, r_mix=496))
-    values, gain = records.read_parameters(path, "ff_hot", NAMES)
-    assert values["r_mix"] == 496 and gain == 24.61
+    values, gain = records.read_parameters(path, "ff_hot", BENCHED)
+    assert values["r_mix"] == 496 and gain == 24.61 and "gm3" not in values
 
 
 @pytest.mark.parametrize("content", [
@@ -178,6 +183,111 @@ def test_two_tone_im3_known_answer(tmp_path, osdi):
         assert row.im3_dbc == pytest.approx(20 * math.log10(ratio), abs=0.05)
         assert row.iip3_dbm == pytest.approx(tone_dbm - row.im3_dbc / 2, abs=1e-9)
         assert row.floor_dbc < row.im3_dbc - 60
+        assert row.lnta_dbc == pytest.approx(row.im3_dbc, abs=0.01)
+
+
+def test_model_outputs_bend_after_the_loop(tmp_path, osdi):
+    # With the LNTA linear and bend2 y^2 small, both products are 3/4 a3 A^2 of the output, a3 = -bend2/4.
+    card = dict(TYPICAL, gm3=0.0, bend2=0.5)
+    plot = records.run_ngspice(records.receiver_deck(card, osdi, [-46]), tmp_path, "receiver_two_tone.raw")
+    level = records.receiver_im3(plot.scale, np.real(plot["level0_i"]), np.real(plot["level0_q"]), -46)
+    assert level.im3_dbc == pytest.approx(20 * math.log10(0.75 * 0.125 * level.tone_v**2), abs=0.1)
+    linear = records.run_ngspice(records.receiver_deck(dict(card, bend2=0.0), osdi, [-46]), tmp_path, "receiver_two_tone.raw")
+    floor = records.receiver_im3(linear.scale, np.real(linear["level0_i"]), np.real(linear["level0_q"]), -46)
+    assert floor.im3_dbc < level.im3_dbc - 40
+    # The bend leaves the loop as it was.
+    bent = records.model_loop(records.run_ngspice(records.loop_deck(card, osdi), tmp_path, "loop.raw"))
+    straight = records.model_loop(records.run_ngspice(records.loop_deck(TYPICAL, osdi), tmp_path, "loop.raw"))
+    assert bent.unity_hz == pytest.approx(straight.unity_hz, rel=1e-6)
+
+
+def test_calibration_deck_gives_the_first_order_products(tmp_path, osdi):
+    card = {name: TYPICAL[name] for name in ("r_lnta_in", "gm", "k_mix", "r_in", "r_f", "c_in", "c_in_cm", "c_f",
+                                             "a0", "f_pole")}
+    deck = model_bench.calibration_deck(card, [(2.0, 0.0), (0.0, 0.0)], osdi, currents=(25e-6, 50e-6))
+    model_bench.run_ngspice(tmp_path, "calibration", deck)
+    plot = rawfile.read_plot(tmp_path / "calibration.raw", "transient")
+    bent = model_bench.tia_levels(plot.scale, [np.real(plot[f"s0_{level}"]) for level in range(2)])
+    signed = model_bench.signed_products(bent)
+    # The root's series is y - bend2/4 y^3 + 5/32 bend2^2 y^5, so the product eases as the level rises.
+    amplitude = abs(bent[0][0])
+    assert signed[0] == pytest.approx(-0.75 * 0.5 + 25 / 8 * 5 / 32 * 4 * amplitude**2, rel=0.03)
+    assert signed[0] < signed[1] < 0
+    straight = model_bench.tia_levels(plot.scale, [np.real(plot[f"s1_{level}"]) for level in range(2)])
+    assert np.all(np.abs(model_bench.signed_products(straight)) < 1e-3 * np.abs(signed))
+    # 25 uA per tone into 2 R_F of differential transimpedance
+    assert abs(bent[0][0]) == pytest.approx(25e-6 * 2 * card["r_f"], rel=0.05)
+
+
+# TRANSISTOR TWO-TONE
+
+def two_tone_outputs(product_above=True, tone=0.15, product=1.5e-4):
+    time = np.linspace(0, 1.25e-6, 12501)
+    # Above the LO: cos on I and -sin on Q; below: cos and +sin.
+    in_phase = tone * (np.cos(2 * np.pi * 3e6 * time) + np.cos(2 * np.pi * 4e6 * time))
+    quadrature = -tone * (np.sin(2 * np.pi * 3e6 * time) + np.sin(2 * np.pi * 4e6 * time))
+    in_phase = in_phase + product * np.cos(2 * np.pi * 2e6 * time)
+    quadrature = quadrature + (-1 if product_above else 1) * product * np.sin(2 * np.pi * 2e6 * time)
+    return time, in_phase, quadrature
+
+
+def test_receiver_im3_counts_the_product_above_the_lo():
+    level = records.receiver_im3(*two_tone_outputs(), -34)
+    assert level.im3_dbc == pytest.approx(-60, abs=0.01)
+    assert level.tone_v == pytest.approx(0.15, rel=1e-4)
+    assert level.iip3_dbm == pytest.approx(-4, abs=0.01)
+    below = records.receiver_im3(*two_tone_outputs(product_above=False), -34)
+    assert below.im3_dbc < -150
+
+
+def test_receiver_im3_refuses_a_short_record():
+    time, in_phase, quadrature = two_tone_outputs()
+    with pytest.raises(records.RecordsError):
+        records.receiver_im3(time[:10000], in_phase[:10000], quadrature[:10000], -34)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slopes_between_neighbouring_levels(order):
+    levels = [records.Level(-40, -74.0, 0.075), records.Level(-34, -62.0, 0.15), records.Level(-28, -52.0, 0.3)]
+    found = records.slopes(levels[::order])
+    assert found == [(-40, -34, pytest.approx(3.0)), (-34, -28, pytest.approx(1 + 10 / 6))]
+    with pytest.raises(records.RecordsError):
+        records.slopes(levels[:1])
+
+
+def write_run(folder, level, set_level=None):
+    run = folder / "spec" / "rx_two_tone" / f"tt_tone_dbm_{level}"
+    run.mkdir(parents=True)
+    value = level if set_level is None else set_level
+    (run / "run.sp").write_text(f"* run\n.param tone_dbm={value}\n.param tone_open=1\n.param tone_dbm={value}\n")
+    return run
+
+
+def test_transistor_runs_by_level(tmp_path):
+    write_run(tmp_path, "-34.0")
+    write_run(tmp_path, "-40.0")
+    runs = records.transistor_runs(tmp_path)
+    assert list(runs) == [-40.0, -34.0]
+    assert runs[-40.0].name == "rx_two_tone.raw"
+
+
+@pytest.mark.parametrize("levels", [["-34.0"], ["-34.0", "low"], ["-34.0", ("-40.0", "-41.0")]])
+def test_transistor_runs_refuse_garbled_folders(tmp_path, levels):
+    for level in levels:
+        if isinstance(level, tuple):
+            write_run(tmp_path, *level)
+        else:
+            write_run(tmp_path, level)
+    with pytest.raises(records.RecordsError):
+        records.transistor_runs(tmp_path)
+
+
+def test_records_corners_are_the_specification_s():
+    with open(ROOT / "model" / "records.toml", "rb") as handle:
+        own = tomllib.load(handle)["corner"]
+    with open(ROOT / "signoff" / "quetia.limits.toml", "rb") as handle:
+        specified = tomllib.load(handle)["corner"]
+    assert own == specified
 
 
 def test_model_loop_gain(tmp_path, osdi):
