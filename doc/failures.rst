@@ -81,6 +81,12 @@ gm/ID lookup out of range on pfet_01v8
 Sine fit accepted tones it could not separate
    Two tones 100 Hz apart were fitted over 500 ns. The fit now refuses when the weighted design matrix's smallest singular value is under 1% of its largest.
 
+Two-tone fits with drift leaked the harmonics left out
+   The first two-tone fits took the tones, the products and the multiples of the spacing to 10 MHz, with a drift term. A ramp is not orthogonal to a sine over whole periods, so the harmonics and products above 10 MHz that were left out reached the fitted products through it: the model's TIA products read 2.2 times (lower) and 1.4 times (upper) their known answer. The fits now take every multiple of the spacing to 30 MHz, and the products then read within 3%.
+
+OpenBLAS threads billed as the bench's CPU time
+   numpy's OpenBLAS spun a thread on every core for fits of a few thousand points: one calibration took 61 s of CPU in 15 s of wall time. The quetia package sets OPENBLAS_NUM_THREADS to 1 where it is not set, and the same calibration took 3 s.
+
 NOISE
 -----
 
@@ -113,6 +119,15 @@ Short-circuit current read into held ports
 
 Loop gain read against the injected voltage
    The first loop-gain formula for the model's loop_i port divided the returned voltage by the injected one, which gives T/(1 + T), a curve that never crosses 0 dB. It now divides by the output, and a test holds the DC loop gain to a0 r_mix/(r_mix + r_f).
+
+LNTA cubic read into held ports
+   The model's gm3 came from the LNTA stepped into the mixer with its four ports held, -0.0266 A/V^3 at tt, which compresses and gave the datasheet's input IP3 of 8.3 dBm. With the TIAs in place the LNTA's current into the mixer carries a product that expands and is about 22 dB larger: -62.0 dBc at -34 dBm per tone against -84.6 dBc from the held-port figure (block run at tt, tones 3 and 4 MHz above the LO). The held ports short LNTA_OUT's load at every harmonic; in the receiver LNTA_OUT swings 2.7 times RFIN. make model now reads gm3 along gm and in quadrature with the TIAs in place (front_end_pair) and puts both into the model's card.
+
+Receiver IM3 slope taken for a numerical floor
+   The plan read the receiver's 1.4 dB per dB (relative to the tones) between -40 and -34 dBm as partly a numerical floor. Block runs at tt show two causes. At -34 and -28 dBm the TIA's own products, which compress and grow 2.2 to 2.9 dB per dB faster than its tones, stand about 150 degrees from the LNTA's expanding ones and cancel part of them, so the receiver's product grows about 2 dB per dB of input there. At -40 dBm the product is at the floor: at reltol 1e-6 it read -70.5 dBc with the step held to 40 ps and -76.7 dBc with 20 ps (and -74.8 dBc at reltol 1e-4). The records' two-tone runs at -34 and -28 dBm, reltol 1e-6 and 20 ps.
+
+TIA bend inside the loop
+   The first output stage in the model bent the amplifier's output inside the loop, so its products fell with 1 + LG at each product: 7 dB apart at 2 and 5 MHz at tt, where the TIA alone gives them within 1 dB (-72.5 and -71.5 dBc at 62 uA per tone). The bend now acts on the output ports after the loop, which leaves the loop gain as it was. Its first form, a polynomial y + a3 y^3 + a5 y^5, folded back above about 0.2 V with the ff_hot figures and stopped the transient; the root y (1 + bend2 y^2 + bend4 y^4)^(-1/4) is monotonic and saturates. pow() of a negative base gives no number in OpenVAF, so the powers are written out, and the model's decks take abstol 1e-12 in place of 1e-16, on which the step stalled at the new return nodes.
 
 LAYOUT
 ------

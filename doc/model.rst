@@ -87,10 +87,59 @@ The model bench in the last CI run (2026-12-20, schematic LNTA, mixer and bias w
 
 With the planted fault mixer_coupling_decimal (C_M at a tenth) the model bench at tt (`signoff sim` on a patched copy) read r_mix 2.17 kohm, gm 12.5 mS and r_lnta_in 82 ohm, and the receiver's gain fell to 18.82 dB, which the model followed within 0.07 dB.
 
+Linearity
+---------
+
+The article "A Sub-7-GHz Linear Receiver for 5G Local Area Base Station Applications" (Section IV, RX In-Band Linearity, equations (19) to (32)) carries the LNTA's transconductance and output-conductance cubics, loaded by the RF node, and the TIA output stage's, suppressed by its loop, and cascades the two by equation (32) as if their products added in phase. We split the receiver's IM3 at tt into the same two parts with block runs (2026-12-20, schematic LNTA, mixer and bias, TIA extracted and folded):
+
+- the LNTA's current into the mixer with both TIAs in place: a one-off deck, the front end of bench/model/front_end_pair.sp with a sense source in each port and the records' tones 3 and 4 MHz above the LO, reltol 1e-6, step held to 40 ps, fitted over 1 us after 250 ns; not kept;
+- the TIA alone behind 500 ohm per side, driven by the current that the receiver's tones give it (bench/model/tia_two_tone.sp, with the levels changed), reltol 1e-7, fitted over 1 us after 1 us;
+- the receiver's output in the same one-off run, the product above the LO with the sidebands separated.
+
+Each product is given over its neighbouring tone, lower product, with its angle against the cube of its tones: 0 degrees expands, 180 compresses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level per tone
+     - LNTA current, TIAs in place
+     - TIA alone, at the receiver's output swing
+     - Receiver output
+     - LNTA and TIA added as phasors
+   * - -40 dBm
+     - -73.0 dBc, +37 deg
+     - -85.8 dBc, -172 deg (31 uA, 72 mV per tone)
+     - -70.6 dBc; -76.8 dBc with the step held to 20 ps
+     - -73.6 dBc
+   * - -34 dBm
+     - -62.0 dBc, +41 deg (-61.8 dBc at reltol 1e-4)
+     - -72.5 dBc, -172 deg (62 uA, 144 mV)
+     - -64.7 dBc; -66.5 dBc at reltol 1e-4
+     - -64.3 dBc
+   * - -28 dBm
+     - -52.2 dBc, +42 deg
+     - -55.5 dBc, -170 deg (123 uA, 284 mV)
+     - -58.4 dBc
+     - -57.3 dBc
+
+- The LNTA dominates. In the receiver it expands, and its product is 22 dB above what the held-port gm3 gave (-84.6 dBc at -34 dBm). LNTA_OUT swings 25.4 mV per tone at -34 dBm against 9.4 mV at RFIN, so the output-conductance term of equation (19) is the likely cause; we have not separated it from the transconductance term.
+- The TIA's output stage compresses and grows steeply, 2.2 and 2.9 dB per dB faster than its tones between the levels, and its two products are within 1 dB of each other, which a bend inside a loop with 7 dB less loop gain at 5 MHz than at 2 MHz would not give.
+- The two stand about 150 degrees apart, so they cancel in part rather than add as equation (32) takes them. Their phasor sum is within 1.1 dB of the receiver's output at -34 and -28 dBm; what the switches add with the RF node's swing lies inside that. We could not read the mixer's own product: the port currents carry the LO's pulses, and their fits at 2 and 5 MHz scattered by 20 dB between I and Q.
+- At -40 dBm the receiver's product is at the simulation's floor (see Design failures, under MODEL), so the records start at -34 dBm.
+
+The model therefore carries the LNTA's cubic read with the TIAs in place, along gm and in quadrature (gm3, gm3_quadrature), and a bend on the TIA's outputs after the loop (bend2, bend4), set so that the model's TIA alone gives the transistors' products at 62 and 124 uA per tone. It leaves out:
+
+- the LNTA's orders above the third: in place its product grows 2.6 dB per dB of input from -34 to -28 dBm, not 3;
+- the TIA's angle, -170 against the model's 180 degrees, and any change of its bend with frequency;
+- the switches' own term and the even-order products (the TIAs' output common mode carries 5.4 mV at 1 MHz at -34 dBm per tone);
+- the offset of the in-place read: front_end_pair's tones sit 4 MHz either side of the LO and its product 12 MHz off it, where the records' tones are 3 and 4 MHz above the LO.
+
+RECORDS_PLACEHOLDER
+
 Limits of the model
 -------------------
 
-- The only nonlinearity is the LNTA's gm3, so the model's IM3 leaves out the switches and the TIAs' output swing, which limit the receiver first at large in-band signals.
+- The model bends in the LNTA's cubic and in the TIAs' outputs alone; Linearity lists what it leaves out.
 - The amplifier has one pole, so the model's loop gain has the transistors' gain in the band but not their phase near the unity-gain frequency. The note Model records sets the two curves side by side.
 - r_mix, g_iq and the short-circuit current are read at DC, so the model takes the mixer as the same source at every baseband frequency. It agrees within 0.26 dB on the 4 MHz tone, but falls below the transistors towards the band edge, by 0.65 to 0.86 dB at 10 MHz and by 0.91 to 1.13 dB from 12 to 16 MHz at tt (rx_sweep against the model), which the note Model records lists as a miss. The TIA itself is not the cause: the same network and amplifier, written as ideal elements with the tt parameters in a one-off ngspice deck that is not kept, driven from r_mix and g_iq as tia_ac drives the TIA, gave 14.1 MHz of bandwidth against tia_ac's 14.35 MHz in the last CI run. We expect the cause to be r_mix itself, which mixer_rmix reads with the other ports held, so that the LO's harmonics are shorted there as they were in the first model bench's short-circuit current. The TIA's input impedance reaches about 330 ohm per side at 16 MHz, where the division by r_mix starts to matter. This has not been run.
 - The model bench runs at the nominal corner alone, so v_offset is the systematic offset, not the mismatch that rx_offset measures.

@@ -30,8 +30,9 @@ TIA_TONES = (3e6, 4e6)  # bench/model/tia_two_tone.sp
 TIA_SOURCE = 500.0
 TIA_SETTLE = 1e-6
 TIA_CURRENTS = (62e-6, 124e-6)  # per tone
-CALIBRATION_STEPS = 12
+CALIBRATION_STEPS = 16
 CALIBRATION_TOLERANCE = 0.02  # of each level's product
+BEND_FLOOR = 1e-4  # 1/V^2, bend2 where it has no effect on the record
 OSDI = Path("build/model/quetia_model.osdi")
 
 
@@ -223,27 +224,39 @@ def bends(a3, a5):
 
 
 def fit_output_stage(run, targets, guess, steps=CALIBRATION_STEPS, tolerance=CALIBRATION_TOLERANCE):
-    """bend2 and bend4 that make run's signed products meet the targets, by Newton's method on their logarithms.
+    """bend2 and bend4 that make run's signed products meet the targets, and the lower level's miss in dB.
 
-    run takes a list of (bend2, bend4) and returns, for each, the signed product at every level. Each
-    step is held to a factor of e, because the first-order guess can be several times off.
+    run takes a list of (bend2, bend4) and returns, for each, the signed product at every level, lower
+    level first. Newton's method works on the logarithms of the bends and of the products, each bend's
+    step held to a factor of e, because the first guess can be several times off. Where the TIA's products
+    grow faster than a fifth-order bend can follow, bend2 stops at BEND_FLOOR and bend4 alone meets the
+    higher level; the lower level's miss is then returned for the record.
     """
     targets = np.asarray(targets, dtype=float)
-    if not np.all(targets < 0):
-        raise ModelError(f"the TIA's products {targets} do not compress, which the output stage cannot give")
+    if targets.shape != (2,) or not np.all(targets < 0):
+        raise ModelError(f"the TIA's products {targets} are not two that compress, which the bend cannot give")
+    floor = math.log(BEND_FLOOR)
     present = np.log(np.maximum(np.array(guess, dtype=float), [0.1, 1.0]))
+    limit = math.log(1 + tolerance)
     for _ in range(steps):
         cards = [present, present + [0.05, 0], present + [0, 0.05]]
         values = np.asarray(run([tuple(np.exp(card)) for card in cards]), dtype=float)
-        error = values[0] - targets
-        if np.all(np.abs(error) <= tolerance * np.abs(targets)):
-            return tuple(float(value) for value in np.exp(present))
-        jacobian = np.column_stack([(values[1] - values[0]) / 0.05, (values[2] - values[0]) / 0.05])
+        if not np.all(values < 0):
+            raise ModelError(f"the model's TIA products {values[0]} do not compress")
+        logs = np.log(-values)
+        error = logs[0] - np.log(-targets)
+        pinned = present[0] <= floor
+        if np.all(np.abs(error) <= limit) or (pinned and abs(error[1]) <= limit and error[0] > 0):
+            return float(np.exp(present[0])), float(np.exp(present[1])), float(20 / math.log(10) * error[0])
+        jacobian = (logs[1:] - logs[0]).T / 0.05
         try:
-            step = np.linalg.solve(jacobian, error)
-        except np.linalg.LinAlgError:
+            step = np.array([0.0, error[1] / jacobian[1, 1]]) if pinned else np.linalg.solve(jacobian, error)
+        except (np.linalg.LinAlgError, ZeroDivisionError):
             raise ModelError("the output stage's products do not move with bend2 and bend4") from None
-        present = present - step / max(1.0, float(np.max(np.abs(step))))
+        if not np.all(np.isfinite(step)):
+            raise ModelError("the output stage's products do not move with bend2 and bend4")
+        present = present - np.clip(step, -1.0, 1.0)
+        present[0] = max(present[0], floor)
     raise ModelError(f"the model's TIA products did not meet the transistors' within {steps} steps")
 
 
@@ -436,9 +449,10 @@ def measure(folder, root, header, netlist):
             for index in range(len(cards))
         ]
 
-    bend2, bend4 = fit_output_stage(model_products, signed_products(levels), bends(*output_stage(levels)))
+    bend2, bend4, bend_miss = fit_output_stage(model_products, signed_products(levels), bends(*output_stage(levels)))
 
-    return {
+    figures = {"bend_miss_db": bend_miss}
+    return figures, {
         "r_lnta_in": input_resistance(rfin, FRONT_END_OPEN),
         "gm": gm,
         "k_mix": short / current,
@@ -499,7 +513,7 @@ def main():
             raise ModelError(f"{OSDI} is missing; make {OSDI} compiles it")
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
         shutil.copy(root / OSDI, folder / OSDI.name)
-        parameters = measure(folder, root, header, netlist)
+        measured, parameters = measure(folder, root, header, netlist)
         # The bias tree's EN inverter is sized for a threshold at half the supply.
         parameters["v_enable"] = 0.5 * float(os.environ["SIGNOFF_VDD"])
 
@@ -522,11 +536,14 @@ def main():
         "gain_transistor_db": gain_transistor,
         "gain_model_db": gain_model,
         "gain_error_db": error,
+        **measured,
     }
     (folder / "parameters.json").write_text(json.dumps(result, indent=2) + "\n")
 
     for name, (printed, scale) in PRINTED.items():
         print(f"{printed} = {parameters[name] * scale:.6g}")
+    # The lower TIA level's product over the transistors', where the bend cannot follow both levels.
+    print(f"bend_miss_db = {measured['bend_miss_db']:.6g}")
     print(f"gain_transistor_i_db = {transistor[0]:.6g}")
     print(f"gain_transistor_q_db = {transistor[1]:.6g}")
     print(f"gain_model_i_db = {model[0]:.6g}")

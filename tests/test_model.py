@@ -106,8 +106,17 @@ def bent_run(cards):
 @pytest.mark.parametrize("guess", [(1.0, 2.0), (0.5, 40.0), (0.0, 0.0)])
 def test_fit_output_stage_meets_a_bent_target(guess):
     truth = (1.6, 3.2)
-    found = model.fit_output_stage(bent_run, bent_run([truth])[0], guess)
-    assert found == pytest.approx(truth, rel=0.05)
+    *found, miss = model.fit_output_stage(bent_run, bent_run([truth])[0], guess)
+    assert found == pytest.approx(truth, rel=0.05) and abs(miss) < 0.2
+
+
+def test_fit_output_stage_pins_bend2_where_the_products_grow_too_fast():
+    # A lower product under what bend4 alone gives: bend2 goes to its floor, the higher level is met.
+    targets = bent_run([(0.0, 3.2)])[0]
+    targets[0] *= 0.1
+    bend2, bend4, miss = model.fit_output_stage(bent_run, targets, (1.0, 2.0))
+    assert bend2 == pytest.approx(model.BEND_FLOOR) and bend4 == pytest.approx(3.2, rel=0.03)
+    assert miss == pytest.approx(20, abs=0.5)
 
 
 def test_fit_output_stage_fails_when_it_cannot_move_or_the_target_expands():
