@@ -85,6 +85,8 @@ The model bench in the last CI run (2026-12-20, schematic LNTA, mixer and bias w
      - 26.16
      - +0.26
 
+The model bench as it stands now, with gm3 left to make model and the TIA's bend added, gave +0.09, +0.00, -0.01, +0.24 and +0.26 dB at the same corners (make model's model bench, `signoff sim`, 2026-12-20), the CI run's figures within 0.01 dB.
+
 With the planted fault mixer_coupling_decimal (C_M at a tenth) the model bench at tt (`signoff sim` on a patched copy) read r_mix 2.17 kohm, gm 12.5 mS and r_lnta_in 82 ohm, and the receiver's gain fell to 18.82 dB, which the model followed within 0.07 dB.
 
 Linearity
@@ -132,9 +134,36 @@ The model therefore carries the LNTA's cubic read with the TIAs in place, along 
 - the LNTA's orders above the third: in place its product grows 2.6 dB per dB of input from -34 to -28 dBm, not 3;
 - the TIA's angle, -170 against the model's 180 degrees, and any change of its bend with frequency;
 - the switches' own term and the even-order products (the TIAs' output common mode carries 5.4 mV at 1 MHz at -34 dBm per tone);
-- the offset of the in-place read: front_end_pair's tones sit 4 MHz either side of the LO and its product 12 MHz off it, where the records' tones are 3 and 4 MHz above the LO.
+- the offset of the in-place read: front_end_pair's tones sit 4 MHz either side of the LO and its product 12 MHz off it, where the records' tones are 3 and 4 MHz above the LO, and the cubic there is about half the receiver's (below);
+- at ss_cold the TIA's products grow faster than a fifth-order bend can follow (-98.9 dBc at 62 uA per tone, -68.8 dBc at 124 uA), so bend2 stops at its floor, bend4 meets the higher level and the lower level's product stands 6.1 dB above the transistors' (bend_miss_db, model bench).
 
-RECORDS_PLACEHOLDER
+make model's record at tt (2026-12-20; rx_two_tone through model/records.toml, quetia_rx with the TIA extracted, reltol 1e-6, step held to 20 ps; the model with the card of that run) sets the two side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level per tone
+     - IM3, transistors
+     - IM3, model
+     - input IP3, transistors
+     - input IP3, model
+   * - -34 dBm
+     - -65.78 dBc
+     - -70.44 dBc
+     - -1.11 dBm
+     - +1.22 dBm
+   * - -28 dBm
+     - -58.83 dBc
+     - -55.39 dBc
+     - +1.41 dBm
+     - -0.30 dBm
+
+- The receiver's input IP3 from the transistors at tt is -1.11 dBm, the lower of the two levels'. It was not run at another corner.
+- The transistors' product grows 2.16 dB per dB of input between the levels, not 3, because the TIA's products cancel part of the LNTA's and grow faster. No level gives 3 dB per dB: above -28 dBm the TIA clips, and at -40 dBm the product is at the floor. The record lists this as a miss.
+- The model is 4.7 dB under the transistors at -34 dBm and 3.4 dB over them at -28 dBm, a miss. Its LNTA term is read with tones 4 MHz either side of the LO, where the in-place cubic is 0.176 A/V^3 at 50 degrees (gm3 0.112, gm3_quadrature 0.136 at tt), while the receiver's tones 3 and 4 MHz above the LO give about 0.36 A/V^3 at 41 degrees (the block run above). The in-place cubic thus depends on the tones' spacing, 1 against 8 MHz, which a memoryless cubic cannot carry, and with half the LNTA's term the model's TIA bend takes over sooner. Reading the cubic at the records' own tones would take front_end_pair from 350 ns to 1.25 us at each corner, about 4 times its share of make model.
+- The record's own checks miss where the model's products near its runs' floor: at ff_hot the LNTA's cubic alone gives about -103 dBc, and the transient reads it 0.1 to 2.0 dB off the exact answer; at tt the pairs at 9.5 and 10 MHz stand 38.3 and 39.6 dB above the run with no nonlinearity, against the 40 dB asked. The model's decks take abstol 1e-12, which raised that floor (Design failures, under MODEL).
+- Across the band the model gives an input IP3 of 0.83 dBm at tt and -7.19 dBm at ff_hot at -34 dBm per tone, where the held-port cubic alone gave 8.3 and 6.8 dBm at -20 dBm. At ff_hot the in-place cubic is small (0.0016 and -0.0021 A/V^3) and the TIA's bend, with A0 of 62, sets the figure; no transistor two-tone was run there.
+
 
 Limits of the model
 -------------------

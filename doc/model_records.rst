@@ -3,7 +3,9 @@ Model records
 
 The long records run on the Verilog-A baseband model, quetia_model, compiled by OpenVAF, with the parameters that the model bench measured from the blocks at each corner. We run the typical corner and the corner of lowest transistor conversion gain in the model bench, which is ff_hot. Where a transistor curve exists, it is simulated with the TIA extracted and set beside the model's. `make model` writes this note, its plots and model_records.csv, which the datasheet reads.
 
-- Two-tone IM3: tones 0.25 MHz apart, both above the LO, each of -20 dBm available from 50 ohm, with the lower tone stepped from 0.5 to 10 MHz. The model runs in transient and each output is fitted over one 4 us period of the spacing after 1 us. IM3 is the larger product over its neighbouring tone, with the sidebands separated from I and Q. The input IP3 is the tone level less half the IM3 in dBc. The cubic term is the model's only nonlinearity and acts on the input envelope ahead of a linear network, so the exact IM3 follows from the model's AC gain at each product. Each pair must agree with it within 0.1 dB and stand 40 dB above the same run with gm3 set to zero.
+- LNTA cubic in place: gm3 from front_end_pair through model/records.toml at every corner: the front end of quetia_rx with both TIAs extracted, two tones 4 MHz either side of the LO at -34 dBm each, and the LNTA current's product 12 MHz below the LO over the last 250 ns, taken along gm and in quadrature. The model bench does not measure them; the records put these figures into the model's card.
+- Receiver two-tone at tt: rx_two_tone through model/records.toml, quetia_rx with the TIAs extracted, reltol 1e-6, at -34, -28 dBm per tone, the outputs fitted over 1 us after 250 ns, with the model on the same tones and levels. The product should grow 3 dB per dB of input; a slope more than 0.3 dB per dB away is listed as a failure.
+- Two-tone IM3 across the band: tones 0.25 MHz apart, both above the LO, each of -34 dBm available from 50 ohm, with the lower tone stepped from 0.5 to 10 MHz. The model runs in transient and each output is fitted over one 4 us period of the spacing after 1 us. IM3 is the larger product over its neighbouring tone, with the sidebands separated from I and Q. The input IP3 is the tone level less half the IM3 in dBc. The model bends in the LNTA's cubic and in the amplifiers' output stage (bend2, bend4). The cubic alone acts on the input envelope ahead of a linear network, so with bend2 and bend4 at zero the exact IM3 follows from the model's AC gain at each product; that run must agree with it within 0.1 dB, and the full run must stand 40 dB above the run with no nonlinearity.
 - Loop gain: the I TIA's differential loop, opened at the model's loop_i port, beside tia_loop through signoff/quetia.toml with the TIA extracted at the same corner. The model's amplifier has one pole, so its phase near the unity-gain frequency is not the transistors'.
 - Conversion gain against baseband frequency at tt: the model's AC gain beside rx_sweep through model/records.toml, 17 tones of 0.5 mV available from 2 to 16 MHz on both sides, with the TIA extracted. The specification asks for agreement within 1 dB on the 4 MHz tone; the same bound is applied here at every offset.
 
@@ -17,22 +19,30 @@ Results
      - Source
      - tt
      - ff_hot
-   * - IM3, worst pair, -20 dBm per tone
+   * - IM3, worst pair, -34 dBm per tone
      - model
-     - -56.57 dBc (lower tone 10 MHz)
-     - -53.63 dBc (lower tone 10 MHz)
+     - -69.66 dBc (lower tone 0.5 MHz)
+     - -53.62 dBc (lower tone 0.5 MHz)
    * - input IP3, lowest across the band
      - model
-     - 8.29 dBm
-     - 6.82 dBm
+     - 0.83 dBm
+     - -7.19 dBm
    * - input IP3, lower tone 0.5 MHz
      - model
-     - 8.32 dBm
-     - 6.83 dBm
+     - 0.83 dBm
+     - -7.19 dBm
    * - input IP3, lower tone 10 MHz
      - model
-     - 8.29 dBm
-     - 6.82 dBm
+     - 1.16 dBm
+     - -6.27 dBm
+   * - receiver input IP3, lowest of the levels
+     - transistors, extracted TIA
+     - -1.11 dBm (at -34 dBm)
+     - not run
+   * - receiver input IP3, lowest of the levels
+     - model
+     - -0.30 dBm (at -28 dBm)
+     - not run
    * - TIA loop unity-gain frequency
      - model
      - 300.66 MHz
@@ -53,6 +63,51 @@ Results
      - model less extracted TIA
      - -1.13 dB (+16 MHz)
      - not run
+
+Receiver two-tone at tt, tones 3 and 4 MHz above the LO. The product grows 2.16 dB per dB from -34 to -28 dBm (transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level per tone, dBm
+     - IM3, transistors, dBc
+     - IM3, model, dBc
+     - input IP3, transistors, dBm
+     - input IP3, model, dBm
+   * - -34
+     - -65.78
+     - -70.44
+     - -1.11
+     - 1.22
+   * - -28
+     - -58.83
+     - -55.39
+     - 1.41
+     - -0.30
+
+LNTA gm3 with the TIAs in place (front_end_pair, transistors with the TIA extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - gm3 along gm, A/V^3
+     - 0.112
+     - 0.2115
+     - 0.2521
+     - 0.001633
+     - -0.01368
+   * - gm3 in quadrature, A/V^3
+     - 0.1356
+     - 0.6959
+     - 0.6002
+     - -0.002114
+     - 0.07909
 
 Conversion gain at tt:
 
@@ -135,12 +190,29 @@ Conversion gain at tt:
 Failures
 --------
 
+- IM3 at tt, lower tone 9.5 MHz: -70.4 dBc stands only 39.6 dB above the run with no nonlinearity (model)
+- IM3 at tt, lower tone 10 MHz: -70.3 dBc stands only 38.3 dB above the run with no nonlinearity (model)
+- receiver two-tone at tt: the product grows 2.16 dB per dB from -34 to -28 dBm, not 3 (transistors, extracted TIA)
+- IM3 at ff_hot, lower tone 3.5 MHz: transient -103.23 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
+- IM3 at ff_hot, lower tone 4 MHz: transient -103.29 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
+- IM3 at ff_hot, lower tone 4.5 MHz: transient -103.37 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
+- IM3 at ff_hot, lower tone 5 MHz: transient -103.47 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
+- IM3 at ff_hot, lower tone 5.5 MHz: transient -103.59 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
+- IM3 at ff_hot, lower tone 6 MHz: transient -103.73 dBc from the LNTA's cubic alone against the exact -103.12 dBc (model)
+- IM3 at ff_hot, lower tone 6.5 MHz: transient -103.90 dBc from the LNTA's cubic alone against the exact -103.12 dBc (model)
+- IM3 at ff_hot, lower tone 7 MHz: transient -104.09 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
+- IM3 at ff_hot, lower tone 7.5 MHz: transient -104.28 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
+- IM3 at ff_hot, lower tone 8 MHz: transient -104.49 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
+- IM3 at ff_hot, lower tone 8.5 MHz: transient -104.69 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
+- IM3 at ff_hot, lower tone 9 MHz: transient -104.87 dBc from the LNTA's cubic alone against the exact -103.09 dBc (model)
+- IM3 at ff_hot, lower tone 9.5 MHz: transient -104.99 dBc from the LNTA's cubic alone against the exact -103.08 dBc (model)
+- IM3 at ff_hot, lower tone 10 MHz: transient -105.04 dBc from the LNTA's cubic alone against the exact -103.07 dBc (model)
 - conversion gain at tt: the model is more than 1 dB from rx_sweep at 5 of 17 offsets, by -1.13 to -1.00 dB
 
 Parameters
 ----------
 
-The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json.
+The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json, with gm3 from front_end_pair.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +226,6 @@ The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json
    * - gm
      - 0.03
      - 0.0248
-   * - gm3
-     - -0.02656
-     - -0.03134
    * - k_mix
      - 0.2252
      - 0.2275
@@ -187,6 +256,12 @@ The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json
    * - f_pole
      - 2.38e+06
      - 4.186e+06
+   * - bend2
+     - 0.04636
+     - 0.6647
+   * - bend4
+     - 0.2073
+     - 2.824
    * - v_offset_i
      - -7.352e-14
      - -6.166e-16
@@ -202,6 +277,12 @@ The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json
    * - v_enable
      - 0.9
      - 0.99
+   * - gm3
+     - 0.112
+     - 0.001633
+   * - gm3_quadrature
+     - 0.1356
+     - -0.002114
 
 Plots
 -----

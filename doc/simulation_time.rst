@@ -116,4 +116,6 @@ Each figure below is the time from the first to the last file that a run wrote i
      - under 1
      - under 0.1
 
+The model bench has changed since that run: it no longer reads the LNTA's cubic (make model does) and it now sets the TIA's output bend from a two-tone on the TIA alone. Side by side on the same machine, `signoff sim` at tt and ff_hot with -j 2 (2026-12-20), the bench as in that run took 358 s of CPU and the new one 330 s. The table keeps the CI run's figures until CI runs again.
+
 The benches of signoff/quetia.toml took 102 minutes this way. The whole .ci/run took 16 min 40 s on 8 cores and 108 CPU-minutes (user 107.5, system 0.8), against 26 min 15 s and 179 CPU-minutes for the run before, which had no model bench but rx_wake at 10 ps. This run's single runs are about half as long as the single runs timed with `signoff sim` for the table that this one replaces (rx 96 to 100 s against 206 s at tt); those were taken on the machine of an earlier session while other simulations shared it, and this note does not separate the two causes. On 2 cores the 108 CPU-minutes come to about 55 minutes, against CI's limit of 120. A second whole run, after a small refactor of the model bench's ngspice runner, took 16 min 55 s and 108 CPU-minutes (user 107.0, system 0.8) with the same figures.

@@ -451,8 +451,7 @@ def measure(folder, root, header, netlist):
 
     bend2, bend4, bend_miss = fit_output_stage(model_products, signed_products(levels), bends(*output_stage(levels)))
 
-    figures = {"bend_miss_db": bend_miss}
-    return figures, {
+    return {"bend_miss_db": bend_miss}, {
         "r_lnta_in": input_resistance(rfin, FRONT_END_OPEN),
         "gm": gm,
         "k_mix": short / current,

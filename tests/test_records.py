@@ -170,15 +170,18 @@ def test_model_gain_at_low_frequency(tmp_path, osdi):
     assert table[16e6] < 0.9 * table[2e6]
 
 
-def test_two_tone_im3_known_answer(tmp_path, osdi):
+@pytest.mark.parametrize("gm3, quadrature", [(-2.0, 0.0), (0.0, 2.0), (1.0, -1.5)])
+def test_two_tone_im3_known_answer(tmp_path, osdi, gm3, quadrature):
     lowers = [0.5e6, 1e6]
     tone_dbm = -30
-    plot = records.run_ngspice(records.two_tone_deck(TYPICAL, osdi, tone_dbm, lowers), tmp_path, "two_tone.raw")
+    p = dict(TYPICAL, gm3=gm3, gm3_quadrature=quadrature)
+    plot = records.run_ngspice(records.two_tone_deck(p, osdi, tone_dbm, lowers), tmp_path, "two_tone.raw")
     rows = records.two_tone(plot, tone_dbm, [0.0, 0.0], lowers)
-    p = TYPICAL
     amplitude = records.open_circuit_amplitude(tone_dbm) * p["r_lnta_in"] / (p["r_lnta_in"] + 50)
     assert records.open_circuit_amplitude(tone_dbm) == pytest.approx(0.02, rel=1e-3)
-    ratio = 0.75 * abs(p["gm3"]) * amplitude**2 / (p["gm"] + 2.25 * p["gm3"] * amplitude**2)
+    # The tones carry 2.25 g3 a^3 of their own, with g3 = gm3 - j gm3_quadrature in the envelope.
+    cubic = complex(gm3, -quadrature)
+    ratio = 0.75 * abs(cubic) * amplitude**2 / abs(p["gm"] + 2.25 * cubic * amplitude**2)
     for row in rows:
         assert row.im3_dbc == pytest.approx(20 * math.log10(ratio), abs=0.05)
         assert row.iip3_dbm == pytest.approx(tone_dbm - row.im3_dbc / 2, abs=1e-9)

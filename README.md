@@ -48,7 +48,7 @@ The model bench ran the model and its own transistor receiver on the same tone a
 | model, dB | 27.74 | 29.63 | 28.04 | 24.84 | 26.16 |
 | model less transistors, dB | +0.09 | +0.00 | -0.01 | +0.24 | +0.26 |
 
-With the planted fault mixer_coupling_decimal (C_M at a tenth of its value), which CI's peaking row catches at every corner, the model bench at tt read R_MIX of 2.17 kohm against 532 ohm and the gain fell to 18.82 dB, which the model followed within 0.07 dB (`signoff sim` on a patched copy). The note Model records holds `make model`'s long records at tt and ff_hot, the corner of lowest gain: the model's input IP3 of 8.3 and 6.8 dBm counts only the LNTA's third-order term, its loop gain follows tia_loop's to about 100 MHz, and its gain against baseband frequency falls 0.9 to 1.1 dB below the transistors' from 12 to 16 MHz off the LO, a miss that the record lists.
+With the planted fault mixer_coupling_decimal (C_M at a tenth of its value), which CI's peaking row catches at every corner, the model bench at tt read R_MIX of 2.17 kohm against 532 ohm and the gain fell to 18.82 dB, which the model followed within 0.07 dB (`signoff sim` on a patched copy). The note Model records holds `make model`'s long records at tt and ff_hot, the corner of lowest gain: the receiver's two-tone on the transistors at tt gives an input IP3 of -1.1 dBm (IM3 -65.8 dBc at -34 dBm per tone, tones 3 and 4 MHz above the LO), and the model, which now carries the LNTA's cubic read with the TIAs in place and a bend on the TIAs' outputs, gives 0.8 dBm at tt and -7.2 dBm at ff_hot across the band but misses the transistors' IM3 by -4.7 and +3.4 dB at -34 and -28 dBm, a miss that the note Baseband model explains; its loop gain follows tia_loop's to about 100 MHz, and its gain against baseband frequency falls 0.9 to 1.1 dB below the transistors' from 12 to 16 MHz off the LO, a miss that the record lists.
 
 The same run gave these figures, which no row judges:
 
@@ -84,7 +84,7 @@ S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance.
 | `make tables` | gm/ID, I_D/W, gm/gds and fT tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt under build/tables/ |
 | `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml (outside CI) |
 | `make plots` | rewrites doc/tia_input_impedance.png and doc/tia_transfer.png from the sizing script, the latter beside tia_ac's extracted TIA (the committed PNGs are this target's output) |
-| `make model` | compiles the Verilog-A model with OpenVAF, runs the model bench at the five corners, then the model's long records (two-tone IM3 across the band, the loop-gain curve beside tia_loop, the gain against baseband frequency beside rx_sweep) at tt and at the corner of lowest gain; writes doc/model_records.rst, doc/model_records.csv and three plots (outside CI) |
+| `make model` | compiles the Verilog-A model with OpenVAF, runs the model bench at the five corners, the LNTA's cubic with the TIAs in place at the five corners and the receiver's two-tone at tt, then the model's long records (the receiver's two-tone beside the model's, two-tone IM3 across the band, the loop-gain curve beside tia_loop, the gain against baseband frequency beside rx_sweep) at tt and at the corner of lowest gain; writes doc/model_records.rst, doc/model_records.csv and three plots (outside CI) |
 | `make datasheet` | writes doc/datasheet.md and doc/wake_up.png from the last signoff run of each configuration under build/signoff (or `RUNS=folder`), signoff/pending and doc/model_records.csv |
 | `make noise-budget` | rx_noise on the schematic at tt and ff_hot with the TIA's noise by device, for the noise budget (outside CI) |
 | `make crossed` | each block's short benches and rx, rx_wake on the schematic at the ten crossings (outside CI) |
