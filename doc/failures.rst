@@ -129,6 +129,9 @@ Receiver IM3 slope taken for a numerical floor
 LNTA cubic read on another pair of tones
    make model reads the LNTA's cubic with the TIAs in place from two tones 4 MHz either side of the LO, over 250 ns, on the assumption that any in-band pair gives the same cubic. It does not: at tt that pair gives 0.176 A/V^3 at 50 degrees from gm, and the records' tones 3 and 4 MHz above the LO about 0.36 A/V^3 at 41 degrees (block run, LNTA current into the mixer at -34 dBm per tone). With half the LNTA's term the model's IM3 misses the transistors' by -4.7 dB at -34 dBm and +3.4 dB at -28 dBm (make model, 2026-12-20). Not fixed: reading the cubic at the records' tones needs 1.25 us at each corner, about 4 times front_end_pair's share of make model.
 
+Records CSV with a comma in a source
+   The records' CSV was written line by line, and the new source "transistors, extracted TIA" split its row, which the datasheet refused as garbled. The CSV now goes through Python's csv writer, and a test reads it back through the datasheet's reader.
+
 TIA bend inside the loop
    The first output stage in the model bent the amplifier's output inside the loop, so its products fell with 1 + LG at each product: 7 dB apart at 2 and 5 MHz at tt, where the TIA alone gives them within 1 dB (-72.5 and -71.5 dBc at 62 uA per tone). The bend now acts on the output ports after the loop, which leaves the loop gain as it was. Its first form, a polynomial y + a3 y^3 + a5 y^5, folded back above about 0.2 V with the ff_hot figures and stopped the transient; the root y (1 + bend2 y^2 + bend4 y^4)^(-1/4) is monotonic and saturates. pow() of a negative base gives no number in OpenVAF, so the powers are written out, and the model's decks take abstol 1e-12 in place of 1e-16, on which the step stalled at the new return nodes.
 

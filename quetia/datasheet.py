@@ -503,20 +503,22 @@ def linearity_section(records, path):
         return (f"The model's records ({path.name}) are not there, so neither the transistor two-tone nor the model's "
                 "IP3 across the band is quoted.\n")
     generator, rows = records
+    dated = re.search(r"\bon (\d{4}-\d{2}-\d{2})\b", generator)
+    run = f"make model, {dated[1]}" if dated else "make model, undated"
     wanted = [
-        (TRANSISTOR_IIP3, "transistors", "receiver input IP3, tones 3 and 4 MHz above the LO, lowest of the levels"),
-        (MODEL_IIP3, "model", "input IP3, tones 0.25 MHz apart across the band, lowest across it"),
+        (TRANSISTOR_IIP3, "transistors", "receiver input IP3, tones 3 and 4 MHz above the LO, lowest of the levels",
+         f"{run}, rx_two_tone through model/records.toml"),
+        (MODEL_IIP3, "model", "input IP3, tones 0.25 MHz apart across the band, lowest across it", run),
     ]
     lines = []
-    for name, source, about in wanted:
+    for name, source, about, where in wanted:
         found = [(corner, value, unit, origin) for row_name, corner, value, unit, origin in rows
                  if row_name == name and origin.startswith(source)]
         if not found:
             raise DatasheetError(f"{path}: no {name} from the {source}; run make model again")
         if name == TRANSISTOR_IIP3 and TYPICAL not in [corner for corner, *_ in found]:
             raise DatasheetError(f"{path}: no {name} at {TYPICAL}")
-        lines += [[about, corner, f"{number(value)} {unit}", origin, f"make model ({generator})"]
-                  for corner, value, unit, origin in found]
+        lines += [[about, corner, f"{number(value)} {unit}", origin, where] for corner, value, unit, origin in found]
     levels = [(row_name, value) for row_name, corner, value, unit, origin in rows
               if row_name.startswith("rx_im3_") and row_name.endswith("_dbc") and origin.startswith("transistors")]
     text = ("The receiver's input IP3 comes from its two-tone on the transistors (schematic LNTA, mixer and bias with "
