@@ -97,8 +97,8 @@ pex: layout $(VENV)
 
 # MODEL
 # The model bench runs in CI; make model adds the long records on the model at tt and at the corner
-# of lowest transistor gain, beside tia_loop at every corner, rx_sweep at tt, the LNTA's cubic with
-# the TIAs in place at every corner and the receiver's two-tone at tt (model/records.toml).
+# of lowest transistor gain, beside tia_loop at every corner, rx_sweep at tt and the receiver's
+# two-tone at tt (model/records.toml).
 $(OSDI): model/quetia_model.va
 	mkdir -p $(dir $@)
 	openvaf model/quetia_model.va -o $@
@@ -109,7 +109,6 @@ TWO_TONE_DBM := -34,-28
 model: pex $(OSDI)
 	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j 2 --out build/model/bench
 	signoff sim $(CONFIG) tia_loop --corner $(ALL_CORNERS) -j 2 --out build/model/tia_loop
-	signoff sim model/records.toml front_end_pair --corner $(ALL_CORNERS) -j 2 --out build/model/front_end_pair
 	signoff sim model/records.toml rx_sweep --corner tt --out build/model/rx_sweep
 	signoff sim model/records.toml rx_two_tone --corner tt --at tone_dbm=$(TWO_TONE_DBM) -j 2 --out build/model/rx_two_tone
 	$(PYTHON) -m quetia.records

@@ -15,7 +15,7 @@ Equations
 Parameters
 ----------
 
-The model bench (bench model in signoff/quetia.toml) runs at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the TIAs are their folded extraction, and measures every parameter but the LNTA's cubic on the blocks at that corner before it runs the model. quetia/model.py holds the extraction. The cubic needs 250 ns of a two-tone with the TIAs in place, which would add about 40% to the bench's CPU time, so make model measures it and puts it into the card of its records; the bench's 1 mV tone does not see it, and the bench's model runs with gm3 at zero.
+The model bench (bench model in signoff/quetia.toml) runs at each corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the TIAs are their folded extraction, and measures every parameter on the blocks at that corner before it runs the model. quetia/model.py holds the extraction. The LNTA's cubic needs 350 ns of a two-tone with the TIAs in place, about 40% more of the bench's CPU time; the bench's 1 mV tone does not see it, but the model takes every parameter from the blocks at its corner, and make model's records read the same card.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The model bench (bench model in signoff/quetia.toml) runs at each corner through
      - bench/model/front_end.sp: bias, LNTA, mixer and both TIAs as in quetia_rx, with a 4 mV tone at the LO frequency
      - RFIN and the LNTA's output current fitted at the LO over the last 20 periods of 125 ns; the TIAs' mean input currents, plus what their port voltages draw through r_mix and g_iq, give each pair's short-circuit current
    * - gm3, gm3_quadrature
-     - make model, not the model bench: bench/model/front_end_pair.sp through model/records.toml, the front end as in front_end.sp with two tones 4 MHz either side of the LO at -34 dBm each
+     - bench/model/front_end_pair.sp, the front end as in front_end.sp with two tones 4 MHz either side of the LO at -34 dBm each
      - the LNTA current's product 12 MHz below the LO, less what gm makes of RFIN's own product, over 3/4 of the cube of the tones at RFIN, with its phase taken from gm's, over the last 250 ns
    * - a0, f_pole
      - bench/ota_open.sp, the amplifier with its network as load
@@ -85,7 +85,7 @@ The model bench in the last CI run (2026-12-20, schematic LNTA, mixer and bias w
      - 26.16
      - +0.26
 
-The model bench as it stands now, with gm3 left to make model and the TIA's bend added, gave +0.09, +0.00, -0.01, +0.24 and +0.26 dB at the same corners (make model's model bench, `signoff sim`, 2026-12-20), the CI run's figures within 0.01 dB.
+The model bench with the TIA's bend added and gm3 left to make model gave +0.09, +0.00, -0.01, +0.24 and +0.26 dB at the same corners (make model's model bench, `signoff sim`, 2026-12-20), the CI run's figures within 0.01 dB.
 
 With the planted fault mixer_coupling_decimal (C_M at a tenth) the model bench at tt (`signoff sim` on a patched copy) read r_mix 2.17 kohm, gm 12.5 mS and r_lnta_in 82 ohm, and the receiver's gain fell to 18.82 dB, which the model followed within 0.07 dB.
 

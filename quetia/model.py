@@ -412,6 +412,11 @@ def measure(folder, root, header, netlist):
     )
     gm = current / rfin
 
+    # LNTA CUBIC WITH THE TIAS IN PLACE
+    run_deck("bench/model/front_end_pair.sp", folder, root, kit)
+    plot = rawfile.read_plot(folder / "front_end_pair.raw", "transient")
+    gm3, gm3_quadrature = pair_cubic(plot.scale, plot["v(rfin)"], plot["i(vsense)"])
+
     # AMPLIFIER
     run_deck("bench/ota_open.sp", folder, root, kit)
     plot = rawfile.read_plot(folder / "ota_open.raw", "ac")
@@ -454,6 +459,8 @@ def measure(folder, root, header, netlist):
     return {"bend_miss_db": bend_miss}, {
         "r_lnta_in": input_resistance(rfin, FRONT_END_OPEN),
         "gm": gm,
+        "gm3": gm3,
+        "gm3_quadrature": gm3_quadrature,
         "k_mix": short / current,
         "r_mix": r_mix,
         "g_iq": g_iq,
@@ -481,6 +488,8 @@ def receiver_outputs(folder, name):
 PRINTED = {
     "r_lnta_in": ("r_lnta_in_ohm", 1),
     "gm": ("gm_ms", 1e3),
+    "gm3": ("gm3_a_per_v3", 1),
+    "gm3_quadrature": ("gm3_quadrature_a_per_v3", 1),
     "k_mix": ("k_mix", 1),
     "r_mix": ("r_mix_ohm", 1),
     "g_iq": ("g_iq_ms", 1e3),

@@ -35,9 +35,6 @@ RX_SETTLE = 250e-9
 # A third-order product grows 3 dB per dB of input; a slope this far off is listed as a miss.
 SLOPE_TOLERANCE = 0.3
 
-# Measured by make model's front_end_pair with the TIAs in place, not by the model bench.
-IN_PLACE = ("gm3", "gm3_quadrature")
-
 # AC GRID
 # Linear in steps of the spacing, so every IM3 product and every transistor tone falls on a point.
 GAIN_STOP = 20e6
@@ -426,11 +423,6 @@ def transistor_runs(folder, corner=TYPICAL):
     return dict(sorted(runs.items()))
 
 
-def in_place_gm3(folder, corner):
-    plot = rawfile.read_plot(Path(folder) / "spec" / "front_end_pair" / corner / "front_end_pair.raw", "transient")
-    return model_bench.pair_cubic(plot.scale, plot["v(rfin)"], plot["i(vsense)"])
-
-
 # LOOP GAIN
 
 @dataclass
@@ -574,10 +566,10 @@ def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, ton
         "`make model` writes this note, its plots and model_records.csv, which the datasheet reads.",
         "",
         *([note, ""] if note else []),
-        "- LNTA cubic in place: gm3 from front_end_pair through model/records.toml at every corner: the front "
-        "end of quetia_rx with both TIAs extracted, two tones 4 MHz either side of the LO at -34 dBm each, and "
-        "the LNTA current's product 12 MHz below the LO over the last 250 ns, taken along gm and in quadrature. "
-        "The model bench does not measure them; the records put these figures into the model's card.",
+        "- LNTA cubic in place: gm3 from the model bench's bench/model/front_end_pair.sp at every corner: the "
+        "front end of quetia_rx with both TIAs extracted, two tones 4 MHz either side of the LO at -34 dBm each, "
+        "and the LNTA current's product 12 MHz below the LO over the last 250 ns, taken along gm and in "
+        "quadrature.",
         f"- Receiver two-tone at {TYPICAL}: {runs['rx_two_tone']}, the outputs fitted over 1 us after "
         f"{RX_SETTLE * 1e9:g} ns, with the model on the same tones and levels. The product should grow 3 dB per dB "
         f"of input; a slope more than {SLOPE_TOLERANCE:g} dB per dB away is listed as a failure.",
@@ -608,7 +600,7 @@ def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, ton
         "",
         *receiver,
         "",
-        "LNTA gm3 with the TIAs in place (front_end_pair, transistors with the TIA extracted):",
+        "LNTA gm3 with the TIAs in place (the model bench's front_end_pair, transistors with the TIA extracted):",
         "",
         *cubic_table,
         "",
@@ -725,11 +717,10 @@ def plot_gains(path, model_offsets, model_db, transistor):
 def records(arguments):
     names = model_parameter_names(arguments.source)
     corners = corner_names(arguments.limits)
-    benched = [name for name in names if name not in IN_PLACE]
     parameters, gains = {}, {}
     for corner in corners:
         path = Path(arguments.bench) / "spec" / "model" / corner / "parameters.json"
-        parameters[corner], gains[corner] = read_parameters(path, corner, benched)
+        parameters[corner], gains[corner] = read_parameters(path, corner, names)
     chosen = pick_corners(gains)
     osdi = Path(arguments.osdi)
     if not osdi.is_file():
@@ -742,12 +733,11 @@ def records(arguments):
 
     # LNTA CUBIC IN PLACE
     for corner in corners:
-        parameters[corner]["gm3"], parameters[corner]["gm3_quadrature"] = in_place_gm3(arguments.pair, corner)
         figures += [
             Figure("gm3_in_place", corner, parameters[corner]["gm3"], "A/V^3", "transistors, extracted TIA",
-                   "LNTA gm3 along gm, TIAs in place (front_end_pair)"),
+                   "LNTA gm3 along gm, TIAs in place (model bench)"),
             Figure("gm3_quadrature_in_place", corner, parameters[corner]["gm3_quadrature"], "A/V^3",
-                   "transistors, extracted TIA", "LNTA gm3 in quadrature, TIAs in place (front_end_pair)"),
+                   "transistors, extracted TIA", "LNTA gm3 in quadrature, TIAs in place (model bench)"),
         ]
     for corner in chosen:
         work = Path(arguments.work) / corner
@@ -891,7 +881,7 @@ def records(arguments):
         "rx_sweep": f"rx_sweep through model/records.toml, {len(tones)} tones of {vavail * 1e3:g} mV available "
                     f"from {min(abs(tone) for tone in tones) / 1e6:g} to {max(abs(tone) for tone in tones) / 1e6:g} MHz "
                     "on both sides, with the TIA extracted",
-        "parameters": f"{arguments.bench}/spec/model/CORNER/parameters.json, with gm3 from front_end_pair",
+        "parameters": f"{arguments.bench}/spec/model/CORNER/parameters.json",
         "rx_two_tone": "rx_two_tone through model/records.toml, quetia_rx with the TIAs extracted, "
                        f"reltol 1e-6, at {', '.join(f'{level:g}' for level in runs_by_level)} dBm per tone",
     }
@@ -907,7 +897,6 @@ def parser():
     main.add_argument("--bench", default="build/model/bench", help="the model bench's output folder")
     main.add_argument("--tia-loop", default="build/model/tia_loop", help="tia_loop's output folder")
     main.add_argument("--rx-sweep", default="build/model/rx_sweep", help="rx_sweep's output folder")
-    main.add_argument("--pair", default="build/model/front_end_pair", help="front_end_pair's output folder")
     main.add_argument("--two-tone", default="build/model/rx_two_tone", help="rx_two_tone's output folder")
     main.add_argument("--osdi", default="build/model/quetia_model.osdi")
     main.add_argument("--work", default="build/model/records", help="folder for the model's decks and raw files")

@@ -19,7 +19,6 @@ TYPICAL = {
     "f_pole": 1e6, "bend2": 0.0, "bend4": 0.0, "v_offset_i": 0, "v_offset_q": 0, "vcm": 0.5, "tau_wake": 50e-9,
     "v_enable": 0.9,
 }
-BENCHED = [name for name in NAMES if name not in records.IN_PLACE]
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +33,7 @@ def osdi(tmp_path_factory):
 def write_parameters(folder, corner, gain, parameters=None, **changes):
     path = folder / "spec" / "model" / corner / "parameters.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    parameters = {name: value for name, value in (parameters or TYPICAL).items() if name not in records.IN_PLACE}
+    parameters = {name: value for name, value in (parameters or TYPICAL).items()}
     content = {"corner": corner, "parameters": parameters, "gain_transistor_db": gain, **changes}
     path.write_text(json.dumps(content))
     return path
@@ -48,8 +47,8 @@ def test_the_typical_set_names_every_model_parameter():
 
 def test_parameters_are_read(tmp_path):
     path = write_parameters(tmp_path, "ff_hot", 24.61, dict(TYPICAL, r_mix=496))
-    values, gain = records.read_parameters(path, "ff_hot", BENCHED)
-    assert values["r_mix"] == 496 and gain == 24.61 and "gm3" not in values
+    values, gain = records.read_parameters(path, "ff_hot", NAMES)
+    assert values["r_mix"] == 496 and gain == 24.61 and values["gm3"] == -2.0
 
 
 @pytest.mark.parametrize("content", [

@@ -88,7 +88,7 @@ S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance.
 | `make tables` | gm/ID, I_D/W, gm/gds and fT tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt under build/tables/ |
 | `make sizing` | the Rauch network's sizing from mixer_rmix and ota_open at the five corners and the ten crossings of crossed/quetia_crossed.toml (outside CI) |
 | `make plots` | rewrites doc/tia_input_impedance.png and doc/tia_transfer.png from the sizing script, the latter beside tia_ac's extracted TIA (the committed PNGs are this target's output) |
-| `make model` | compiles the Verilog-A model with OpenVAF, runs the model bench at the five corners, the LNTA's cubic with the TIAs in place at the five corners and the receiver's two-tone at tt, then the model's long records (the receiver's two-tone beside the model's, two-tone IM3 across the band, the loop-gain curve beside tia_loop, the gain against baseband frequency beside rx_sweep) at tt and at the corner of lowest gain; writes doc/model_records.rst, doc/model_records.csv and three plots (outside CI) |
+| `make model` | compiles the Verilog-A model with OpenVAF, runs the model bench at the five corners (which reads the LNTA's cubic with the TIAs in place) and the receiver's two-tone at tt, then the model's long records (the receiver's two-tone beside the model's, two-tone IM3 across the band, the loop-gain curve beside tia_loop, the gain against baseband frequency beside rx_sweep) at tt and at the corner of lowest gain; writes doc/model_records.rst, doc/model_records.csv and three plots (outside CI) |
 | `make datasheet` | writes doc/datasheet.md and doc/wake_up.png from the last signoff run of each configuration under build/signoff (or `RUNS=folder`), signoff/pending, doc/model_records.csv, bench/lo.inc and doc/lo_edge_records.csv |
 | `make noise-budget` | rx_noise on the schematic at tt and ff_hot with the TIA's noise by device, for the noise budget (outside CI) |
 | `make crossed` | each block's short benches and rx, rx_wake on the schematic at the ten crossings (outside CI) |
