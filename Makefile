@@ -3,6 +3,8 @@ VENV := build/venv/installed
 CONFIG := signoff/quetia.toml
 OSDI := build/model/quetia_model.osdi
 CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+# Parallel ngspice runs of the recorded targets outside CI, one thread each.
+JOBS := 2
 BENCHES := rx rx_ready rx_wake tia_ac tia_loop lnta_loop startup mixer_rmix ota_open rx_noise rx_s11
 
 .PHONY: check test tables sizing plots typ corners mc lo-edges noise-budget crossed signoff pending layout layout-plot pex model datasheet clean
@@ -49,7 +51,6 @@ typ corners: pex
 # rx_mismatch runs quetia_rx with the LNTA on a supply of its own, which the netlist step writes.
 # signoff sim exits 1 on a missed row, so the record is written anyway and the target fails after it.
 MISMATCH := mismatch/quetia_mismatch.toml
-JOBS := 2
 
 mc: pex
 	@status=0; set -x; \
@@ -71,12 +72,12 @@ lo-edges: pex
 
 # The TIA's noise by device needs the schematic's instance names.
 noise-budget: $(VENV)
-	signoff sim $(CONFIG) rx_noise --schematic --at breakdown=1 --corner tt,ff_hot -j 2 --out build/noise_budget
+	signoff sim $(CONFIG) rx_noise --schematic --at breakdown=1 --corner tt,ff_hot -j $(JOBS) --out build/noise_budget
 
 # CROSSINGS
 # Kept out of check. rx_wake goes last, because it is the longest.
 crossed: pex
-	signoff sim crossed/quetia_crossed.toml mixer_rmix ota_open tia_ac tia_loop lnta_loop startup rx rx_wake -j 2 --out build/crossed
+	signoff sim crossed/quetia_crossed.toml mixer_rmix ota_open tia_ac tia_loop lnta_loop startup rx rx_wake -j $(JOBS) --out build/crossed
 
 # LAYOUT
 # The drawn TIA goes to build/layout, its extraction to build/extracted; doc/tia_layout.png comes from layout-plot.
@@ -107,10 +108,10 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 TWO_TONE_DBM := -34,-28
 
 model: pex $(OSDI)
-	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j 2 --out build/model/bench
-	signoff sim $(CONFIG) tia_loop --corner $(ALL_CORNERS) -j 2 --out build/model/tia_loop
+	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j $(JOBS) --out build/model/bench
+	signoff sim $(CONFIG) tia_loop --corner $(ALL_CORNERS) -j $(JOBS) --out build/model/tia_loop
 	signoff sim model/records.toml rx_sweep --corner tt --out build/model/rx_sweep
-	signoff sim model/records.toml rx_two_tone --corner tt --at tone_dbm=$(TWO_TONE_DBM) -j 2 --out build/model/rx_two_tone
+	signoff sim model/records.toml rx_two_tone --corner tt --at tone_dbm=$(TWO_TONE_DBM) -j $(JOBS) --out build/model/rx_two_tone
 	$(PYTHON) -m quetia.records
 
 # DATASHEET
