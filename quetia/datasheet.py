@@ -324,8 +324,8 @@ def read_pending(path):
     return items
 
 
-def read_records(path):
-    """(generator, rows) of the model's records, or None when make model has not written them."""
+def read_csv_records(path, header):
+    """(generator, data rows) of a generated CSV record whose first line names its generator, or None."""
     path = Path(path)
     if not path.exists():
         return None
@@ -333,10 +333,19 @@ def read_records(path):
     if not lines or not lines[0].startswith("#") or not lines[0].lstrip("# ").strip():
         raise DatasheetError(f"{path}: the first line must be a comment naming the generator")
     rows = list(csv.reader(lines[1:]))
-    if not rows or rows[0] != RECORDS_HEADER:
-        raise DatasheetError(f"{path}: expected the columns {','.join(RECORDS_HEADER)}")
+    if not rows or rows[0] != header:
+        raise DatasheetError(f"{path}: expected the columns {','.join(header)}")
+    return lines[0].lstrip("# ").strip(), rows[1:]
+
+
+def read_records(path):
+    """(generator, rows) of the model's records, or None when make model has not written them."""
+    found = read_csv_records(path, RECORDS_HEADER)
+    if found is None:
+        return None
+    generator, rows = found
     records = []
-    for line, row in enumerate(rows[1:], start=3):
+    for line, row in enumerate(rows, start=3):
         if len(row) != len(RECORDS_HEADER) or not row[0] or not row[1] or not row[4]:
             raise DatasheetError(f"{path}:{line}: garbled line {','.join(row)!r}")
         try:
@@ -348,22 +357,17 @@ def read_records(path):
         records.append((row[0], row[1], value, row[3], row[4]))
     if not records:
         raise DatasheetError(f"{path}: no records")
-    return lines[0].lstrip("# ").strip(), records
+    return generator, records
 
 
 def read_lo_records(path):
     """(generator, rows) of the gain against LO edge time, or None when make lo-edges has not written them."""
-    path = Path(path)
-    if not path.exists():
+    found = read_csv_records(path, LO_RECORDS_HEADER)
+    if found is None:
         return None
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("#") or not lines[0].lstrip("# ").strip():
-        raise DatasheetError(f"{path}: the first line must be a comment naming the generator")
-    rows = list(csv.reader(lines[1:]))
-    if not rows or rows[0] != LO_RECORDS_HEADER:
-        raise DatasheetError(f"{path}: expected the columns {','.join(LO_RECORDS_HEADER)}")
+    generator, rows = found
     records = []
-    for line, row in enumerate(rows[1:], start=3):
+    for line, row in enumerate(rows, start=3):
         if len(row) != len(LO_RECORDS_HEADER) or not all(row[:2]) or not all(row[4:]):
             raise DatasheetError(f"{path}:{line}: garbled line {','.join(row)!r}")
         try:
@@ -376,7 +380,7 @@ def read_lo_records(path):
             records.append((row[1], edge, value, row[4], row[5], row[6]))
     if not records:
         raise DatasheetError(f"{path}: no {LO_GAIN} records")
-    return lines[0].lstrip("# ").strip(), records
+    return generator, records
 
 
 def read_lo_fixture(path):

@@ -157,7 +157,7 @@ def write_record(table, source, configuration, corners, edges, fixture, rst_path
         f"- Gain is rx's: the lower of I and Q on the tone 4 MHz above a 960 MHz LO. The change is against "
         f"{reference:g} ps, the benches' edge, at the same corner.",
         "",
-        rst_table(["Corner", "Edge, ps (0 to 100%)", "Edge, ps (10 to 90%)", "Adjacent phases cross at, share of VDD", "I gain, dB",
+        runs.rst_table(["Corner", "Edge, ps (0 to 100%)", "Edge, ps (10 to 90%)", "Adjacent phases cross at, share of VDD", "I gain, dB",
                    "Q gain, dB", "Gain, dB", "Change, dB", "Run"], rows),
     ]
     below = [f"{corner} with {edge_ps:g} ps ({table[corner, edge_ps].figures['gain_db']:.2f} dB)"
@@ -166,14 +166,6 @@ def write_record(table, source, configuration, corners, edges, fixture, rst_path
                  f"Under the specification's 22 dB: {'; '.join(below)}.")
     parts.append("")
     Path(rst_path).write_text("\n".join(parts))
-
-
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def _values(text):

@@ -178,14 +178,6 @@ def read_samples(runs_folder, bench, corners, names, count):
     return found, runs.source(spec, bench)
 
 
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
-
-
 def write_record(receiver, receiver_source, offset, offset_source, receiver_configuration, offset_configuration,
                  corners, rst_path, csv_path, copies=()):
     generator = "python -m quetia.mismatch record, make mc"
@@ -238,7 +230,7 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
         summary.append([corner, len(gains), f"{stats['min']:.2f}", f"{stats['max']:.2f}", f"{stats['mean']:.2f}",
                         f"{stats['sigma']:.3f}", f"{stats['low3']:.2f}",
                         corner_runs(receiver, corner, receiver_configuration)])
-    parts.append(rst_table(["Corner", "Samples", "Min, dB", "Max, dB", "Mean, dB", "Sigma, dB",
+    parts.append(runs.rst_table(["Corner", "Samples", "Min, dB", "Max, dB", "Mean, dB", "Sigma, dB",
                             "Mean less 3 sigma, dB", "Runs"], summary))
     spread = []
     for corner in corners:
@@ -251,7 +243,7 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
         row.append(corner_runs(receiver, corner, receiver_configuration))
         spread.append(row)
     parts += ["Active power, the LNTA's current and VCM over the same samples:", "",
-              rst_table(["Corner", "Active power, mW", "LNTA current, mA", "VCM, V", "Runs"], spread)]
+              runs.rst_table(["Corner", "Active power, mW", "LNTA current, mA", "VCM, V", "Runs"], spread)]
 
     missed = misses(receiver)
     parts += ["Misses", "------", ""]
@@ -264,7 +256,7 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
     parts.append("")
 
     parts += ["Samples", "-------", "",
-              rst_table(["Corner", "Sample", "Gain, dB", "Power, mW", "LNTA, mA", "VCM, V", "Run"],
+              runs.rst_table(["Corner", "Sample", "Gain, dB", "Power, mW", "LNTA, mA", "VCM, V", "Run"],
                         [[run.corner, run.sample, f"{run.figures['gain_db']:.2f}", f"{run.figures['power_mw']:.2f}",
                           f"{run.figures['lnta_ma']:.3f}", f"{run.figures['vcm_v']:.3f}",
                           run_name(run, receiver_configuration)] for run in receiver])]

@@ -111,3 +111,11 @@ def source(spec_folder, bench):
         return datasheet.bench_source(spec_folder, bench, CELLS)
     except datasheet.DatasheetError as error:
         raise RunError(str(error)) from None
+
+
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
