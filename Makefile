@@ -43,9 +43,10 @@ plots: pex
 
 # SIMULATION
 typ: CORNERS := tt
+# The rows over mismatch are left to CI and make mc; these targets run each bench without mismatch.
 typ corners: pex
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
 
 # rx_mismatch runs quetia_rx with the LNTA on a supply of its own, which the netlist step writes.
@@ -108,8 +109,8 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 TWO_TONE_DBM := -34,-28
 
 model: pex $(OSDI)
-	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j $(JOBS) --out build/model/bench
-	signoff sim $(CONFIG) tia_loop --corner $(ALL_CORNERS) -j $(JOBS) --out build/model/tia_loop
+	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) --out build/model/bench
+	signoff sim $(CONFIG) tia_loop --corner $(ALL_CORNERS) --samples 0 -j $(JOBS) --out build/model/tia_loop
 	signoff sim model/records.toml rx_sweep --corner tt --out build/model/rx_sweep
 	signoff sim model/records.toml rx_two_tone --corner tt --at tone_dbm=$(TWO_TONE_DBM) -j $(JOBS) --out build/model/rx_two_tone
 	$(PYTHON) -m quetia.records

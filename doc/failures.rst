@@ -154,7 +154,7 @@ Receiver IM3 slope taken for a numerical floor
    The plan read the receiver's 1.4 dB per dB (relative to the tones) between -40 and -34 dBm as partly a numerical floor. Block runs at tt show two causes. At -34 and -28 dBm the TIA's own products, which compress and grow 2.2 to 2.9 dB per dB faster than its tones, stand about 150 degrees from the LNTA's expanding ones and cancel part of them, so the receiver's product grows about 2 dB per dB of input there. At -40 dBm the product is at the floor: at reltol 1e-6 it read -70.5 dBc with the step held to 40 ps and -76.7 dBc with 20 ps (and -74.8 dBc at reltol 1e-4). The records' two-tone runs at -34 and -28 dBm, reltol 1e-6 and 20 ps.
 
 LNTA cubic read on another pair of tones
-   make model reads the LNTA's cubic with the TIAs in place from two tones 4 MHz either side of the LO, over 250 ns, on the assumption that any in-band pair gives the same cubic. It does not: at tt that pair gives 0.176 A/V^3 at 50 degrees from gm, and the records' tones 3 and 4 MHz above the LO about 0.36 A/V^3 at 41 degrees (block run, LNTA current into the mixer at -34 dBm per tone). With half the LNTA's term the model's IM3 misses the transistors' by -4.7 dB at -34 dBm and +3.4 dB at -28 dBm (make model, 2026-12-20). Not fixed: reading the cubic at the records' tones needs 1.25 us at each corner, about 4 times front_end_pair's share of make model.
+   The model bench reads the LNTA's cubic with the TIAs in place from two tones 4 MHz either side of the LO, over 250 ns, on the assumption that any in-band pair gives the same cubic. It does not: at tt that pair gives 0.176 A/V^3 at 50 degrees from gm, and the records' tones 3 and 4 MHz above the LO about 0.36 A/V^3 at 41 degrees (block run, LNTA current into the mixer at -34 dBm per tone). With half the LNTA's term the model's IM3 misses the transistors' by -4.7 dB at -34 dBm and +3.4 dB at -28 dBm (make model, 2026-12-20). Not fixed: reading the cubic at the records' tones needs 1.25 us at each corner, about 4 times front_end_pair's share of make model.
 
 Records CSV with a comma in a source
    The records' CSV was written line by line, and the new source "transistors, extracted TIA" split its row, which the datasheet refused as garbled. The CSV now goes through Python's csv writer, and a test reads it back through the datasheet's reader.
