@@ -42,8 +42,8 @@ plots: pex
 	$(PYTHON) -m quetia.rauch --plot doc/tia_input_impedance.png --transfer-plot doc/tia_transfer.png
 
 # SIMULATION
-typ: CORNERS := tt
 # The rows over mismatch are left to CI and make mc; these targets run each bench without mismatch.
+typ: CORNERS := tt
 typ corners: pex
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
