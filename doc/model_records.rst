@@ -3,7 +3,7 @@ Model records
 
 The long records run on the Verilog-A baseband model, quetia_model, compiled by OpenVAF, with the parameters that the model bench measured from the blocks at each corner. We run the typical corner and the corner of lowest transistor conversion gain in the model bench, which is ff_hot. Where a transistor curve exists, it is simulated with the TIA extracted and set beside the model's. `make model` writes this note, its plots and model_records.csv, which the datasheet reads.
 
-- LNTA cubic in place: gm3 from front_end_pair through model/records.toml at every corner: the front end of quetia_rx with both TIAs extracted, two tones 4 MHz either side of the LO at -34 dBm each, and the LNTA current's product 12 MHz below the LO over the last 250 ns, taken along gm and in quadrature. The model bench does not measure them; the records put these figures into the model's card.
+- LNTA cubic in place: gm3 from the model bench's bench/model/front_end_pair.sp at every corner: the front end of quetia_rx with both TIAs extracted, two tones 4 MHz either side of the LO at -34 dBm each, and the LNTA current's product 12 MHz below the LO over the last 250 ns, taken along gm and in quadrature.
 - Receiver two-tone at tt: rx_two_tone through model/records.toml, quetia_rx with the TIAs extracted, reltol 1e-6, at -34, -28 dBm per tone, the outputs fitted over 1 us after 250 ns, with the model on the same tones and levels. The product should grow 3 dB per dB of input; a slope more than 0.3 dB per dB away is listed as a failure.
 - Two-tone IM3 across the band: tones 0.25 MHz apart, both above the LO, each of -34 dBm available from 50 ohm, with the lower tone stepped from 0.5 to 10 MHz. The model runs in transient and each output is fitted over one 4 us period of the spacing after 1 us. IM3 is the larger product over its neighbouring tone, with the sidebands separated from I and Q. The input IP3 is the tone level less half the IM3 in dBc. The model bends in the LNTA's cubic and in the amplifiers' output stage (bend2, bend4). The cubic alone acts on the input envelope ahead of a linear network, so with bend2 and bend4 at zero the exact IM3 follows from the model's AC gain at each product; that run must agree with it within 0.1 dB, and the full run must stand 40 dB above the run with no nonlinearity.
 - Loop gain: the I TIA's differential loop, opened at the model's loop_i port, beside tia_loop through signoff/quetia.toml with the TIA extracted at the same corner. The model's amplifier has one pole, so its phase near the unity-gain frequency is not the transistors'.
@@ -21,27 +21,27 @@ Results
      - ff_hot
    * - IM3, worst pair, -34 dBm per tone
      - model
-     - -69.66 dBc (lower tone 0.5 MHz)
-     - -53.62 dBc (lower tone 0.5 MHz)
+     - -66.21 dBc (lower tone 0.5 MHz)
+     - -54.48 dBc (lower tone 0.5 MHz)
    * - input IP3, lowest across the band
      - model
-     - 0.83 dBm
-     - -7.19 dBm
+     - -0.90 dBm
+     - -6.76 dBm
    * - input IP3, lower tone 0.5 MHz
      - model
-     - 0.83 dBm
-     - -7.19 dBm
+     - -0.90 dBm
+     - -6.76 dBm
    * - input IP3, lower tone 10 MHz
      - model
-     - 1.16 dBm
-     - -6.27 dBm
+     - -0.03 dBm
+     - -5.95 dBm
    * - receiver input IP3, lowest of the levels
      - transistors, extracted TIA
-     - -1.11 dBm (at -34 dBm)
+     - -1.18 dBm (at -34 dBm)
      - not run
    * - receiver input IP3, lowest of the levels
      - model
-     - -0.30 dBm (at -28 dBm)
+     - -2.12 dBm (at -28 dBm)
      - not run
    * - TIA loop unity-gain frequency
      - model
@@ -50,21 +50,21 @@ Results
    * - TIA loop phase margin
      - model
      - 101.18 deg
-     - 107.22 deg
+     - 107.23 deg
    * - TIA loop unity-gain frequency
      - extracted TIA
      - 200.85 MHz
-     - 151.96 MHz
+     - 151.95 MHz
    * - TIA loop phase margin
      - extracted TIA
      - 71.85 deg
      - 80.67 deg
    * - conversion gain, model less transistors, worst offset
      - model less extracted TIA
-     - -1.13 dB (+16 MHz)
+     - -1.08 dB (+16 MHz)
      - not run
 
-Receiver two-tone at tt, tones 3 and 4 MHz above the LO. The product grows 2.16 dB per dB from -34 to -28 dBm (transistors).
+Receiver two-tone at tt, tones 3 and 4 MHz above the LO. The product grows 2.06 dB per dB from -34 to -28 dBm (transistors).
 
 .. list-table::
    :header-rows: 1
@@ -75,17 +75,17 @@ Receiver two-tone at tt, tones 3 and 4 MHz above the LO. The product grows 2.16 
      - input IP3, transistors, dBm
      - input IP3, model, dBm
    * - -34
-     - -65.78
-     - -70.44
-     - -1.11
-     - 1.22
+     - -65.65
+     - -66.99
+     - -1.18
+     - -0.50
    * - -28
-     - -58.83
-     - -55.39
-     - 1.41
-     - -0.30
+     - -59.29
+     - -51.77
+     - 1.65
+     - -2.12
 
-LNTA gm3 with the TIAs in place (front_end_pair, transistors with the TIA extracted):
+LNTA gm3 with the TIAs in place (the model bench's front_end_pair, transistors with the TIA extracted):
 
 .. list-table::
    :header-rows: 1
@@ -97,17 +97,17 @@ LNTA gm3 with the TIAs in place (front_end_pair, transistors with the TIA extrac
      - ff_hot
      - ff_cold
    * - gm3 along gm, A/V^3
-     - 0.112
-     - 0.2115
-     - 0.2521
-     - 0.001633
-     - -0.01368
+     - -0.0278
+     - 0.2142
+     - 0.234
+     - 0.03337
+     - -0.01714
    * - gm3 in quadrature, A/V^3
-     - 0.1356
-     - 0.6959
-     - 0.6002
-     - -0.002114
-     - 0.07909
+     - 0.1268
+     - 0.6994
+     - 0.5766
+     - -0.15
+     - 0.03435
 
 Conversion gain at tt:
 
@@ -119,100 +119,84 @@ Conversion gain at tt:
      - model, dB
      - model less transistors, dB
    * - -16
-     - 24.43
-     - 23.41
-     - -1.02
+     - 24.31
+     - 23.33
+     - -0.98
    * - -14
-     - 25.50
-     - 24.45
-     - -1.06
+     - 25.39
+     - 24.37
+     - -1.01
    * - -12
-     - 26.31
-     - 25.31
-     - -1.00
+     - 26.20
+     - 25.23
+     - -0.97
    * - -10
-     - 26.82
-     - 25.96
-     - -0.86
+     - 26.71
+     - 25.88
+     - -0.83
    * - -8
-     - 27.08
-     - 26.43
-     - -0.65
+     - 26.96
+     - 26.34
+     - -0.62
    * - -6
-     - 27.17
-     - 26.75
-     - -0.42
+     - 27.05
+     - 26.65
+     - -0.39
    * - -4
-     - 27.19
-     - 26.99
-     - -0.20
+     - 27.06
+     - 26.88
+     - -0.18
    * - -3
-     - 27.20
-     - 27.10
-     - -0.11
+     - 27.07
+     - 26.98
+     - -0.09
    * - +2
+     - 27.34
      - 27.47
-     - 27.60
      - +0.13
    * - +3
-     - 27.57
-     - 27.68
-     - +0.11
-   * - +4
-     - 27.66
-     - 27.74
-     - +0.07
-   * - +6
-     - 27.81
-     - 27.72
-     - -0.09
-   * - +8
-     - 27.77
      - 27.43
-     - -0.35
+     - 27.55
+     - +0.12
+   * - +4
+     - 27.53
+     - 27.61
+     - +0.08
+   * - +6
+     - 27.68
+     - 27.60
+     - -0.08
+   * - +8
+     - 27.65
+     - 27.32
+     - -0.33
    * - +10
-     - 27.42
-     - 26.78
-     - -0.65
-   * - +12
+     - 27.30
      - 26.68
-     - 25.77
-     - -0.91
+     - -0.62
+   * - +12
+     - 26.56
+     - 25.69
+     - -0.87
    * - +14
-     - 25.56
-     - 24.49
-     - -1.07
+     - 25.44
+     - 24.42
+     - -1.02
    * - +16
-     - 24.20
-     - 23.07
-     - -1.13
+     - 24.08
+     - 23.00
+     - -1.08
 
 Failures
 --------
 
-- IM3 at tt, lower tone 9.5 MHz: -70.4 dBc stands only 39.6 dB above the run with no nonlinearity (model)
-- IM3 at tt, lower tone 10 MHz: -70.3 dBc stands only 38.3 dB above the run with no nonlinearity (model)
-- receiver two-tone at tt: the product grows 2.16 dB per dB from -34 to -28 dBm, not 3 (transistors, extracted TIA)
-- IM3 at ff_hot, lower tone 3.5 MHz: transient -103.23 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
-- IM3 at ff_hot, lower tone 4 MHz: transient -103.29 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
-- IM3 at ff_hot, lower tone 4.5 MHz: transient -103.37 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
-- IM3 at ff_hot, lower tone 5 MHz: transient -103.47 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
-- IM3 at ff_hot, lower tone 5.5 MHz: transient -103.59 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
-- IM3 at ff_hot, lower tone 6 MHz: transient -103.73 dBc from the LNTA's cubic alone against the exact -103.12 dBc (model)
-- IM3 at ff_hot, lower tone 6.5 MHz: transient -103.90 dBc from the LNTA's cubic alone against the exact -103.12 dBc (model)
-- IM3 at ff_hot, lower tone 7 MHz: transient -104.09 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
-- IM3 at ff_hot, lower tone 7.5 MHz: transient -104.28 dBc from the LNTA's cubic alone against the exact -103.11 dBc (model)
-- IM3 at ff_hot, lower tone 8 MHz: transient -104.49 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
-- IM3 at ff_hot, lower tone 8.5 MHz: transient -104.69 dBc from the LNTA's cubic alone against the exact -103.10 dBc (model)
-- IM3 at ff_hot, lower tone 9 MHz: transient -104.87 dBc from the LNTA's cubic alone against the exact -103.09 dBc (model)
-- IM3 at ff_hot, lower tone 9.5 MHz: transient -104.99 dBc from the LNTA's cubic alone against the exact -103.08 dBc (model)
-- IM3 at ff_hot, lower tone 10 MHz: transient -105.04 dBc from the LNTA's cubic alone against the exact -103.07 dBc (model)
-- conversion gain at tt: the model is more than 1 dB from rx_sweep at 5 of 17 offsets, by -1.13 to -1.00 dB
+- receiver two-tone at tt: the product grows 2.06 dB per dB from -34 to -28 dBm, not 3 (transistors, extracted TIA)
+- conversion gain at tt: the model is more than 1 dB from rx_sweep at 3 of 17 offsets, by -1.08 to -1.01 dB
 
 Parameters
 ----------
 
-The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json, with gm3 from front_end_pair.
+The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json.
 
 .. list-table::
    :header-rows: 1
@@ -221,20 +205,26 @@ The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json
      - tt
      - ff_hot
    * - r_lnta_in
-     - 143.5
-     - 139.9
+     - 146
+     - 143.7
    * - gm
-     - 0.03
-     - 0.0248
+     - 0.02944
+     - 0.02387
+   * - gm3
+     - -0.0278
+     - 0.03337
+   * - gm3_quadrature
+     - 0.1268
+     - -0.15
    * - k_mix
-     - 0.2252
-     - 0.2275
+     - 0.2251
+     - 0.2283
    * - r_mix
-     - 532.4
-     - 495.7
+     - 539.7
+     - 508
    * - g_iq
-     - -0.0005025
-     - -0.0006562
+     - -0.0004883
+     - -0.0006239
    * - r_in
      - 600
      - 529.9
@@ -277,12 +267,6 @@ The model's parameters, from build/model/bench/spec/model/CORNER/parameters.json
    * - v_enable
      - 0.9
      - 0.99
-   * - gm3
-     - 0.112
-     - 0.001633
-   * - gm3_quadrature
-     - 0.1356
-     - -0.002114
 
 Plots
 -----
