@@ -161,7 +161,7 @@ The block runs above were made with the first-cut bias tree. make model's record
 - The receiver's input IP3 from the transistors at tt is -1.18 dBm, the lower of the two levels'. It was not run at another corner.
 - The transistors' product grows 2.06 dB per dB of input between the levels, not 3, because the TIA's products cancel part of the LNTA's and grow faster. No level gives 3 dB per dB: above -28 dBm the TIA clips, and at -40 dBm the product is at the floor. The record lists this as a miss.
 - The model is 1.3 dB under the transistors at -34 dBm and 7.5 dB over them at -28 dBm, a miss at the higher level. Its LNTA term is read with tones 4 MHz either side of the LO, where the in-place cubic is 0.13 A/V^3 at tt (gm3 -0.028, gm3_quadrature 0.127), while the receiver's tones 3 and 4 MHz above the LO gave about 0.36 A/V^3 in the block run above. The in-place cubic thus depends on the tones' spacing, 1 against 8 MHz, which a memoryless cubic cannot carry, and with a smaller LNTA term the model's TIA bend takes over sooner. Reading the cubic at the records' own tones would take front_end_pair from 350 ns to 1.25 us at each corner, about 4 times its share of the model bench.
-- The record's own checks, the cubic alone against its exact answer and every product 40 dB above the run with no nonlinearity, passed in this run; in the run before, with the first-cut bias tree, they missed where the model's products neared its runs' floor (Design failures, under MODEL).
+- The record's own checks, the cubic alone against its exact answer and every product 40 dB above the run with no nonlinearity, passed in this run; in the run before, with the first-cut bias tree, they missed where the model's products neared the floor that the model decks' abstol of 1e-12 sets (0.1 to 2.0 dB off the exact answer at ff_hot, and 38.3 and 39.6 dB above the linear run at 9.5 and 10 MHz at tt).
 - Across the band the model gives an input IP3 of -0.90 dBm at tt and -6.76 dBm at ff_hot at -34 dBm per tone, where the held-port cubic alone gave 8.3 and 6.8 dBm at -20 dBm. At ff_hot the TIA's bend, with A0 of 62, sets the figure; no transistor two-tone was run there.
 
 Limits of the model
