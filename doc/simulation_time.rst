@@ -62,7 +62,7 @@ Record length
 CPU time by bench
 -----------------
 
-Each figure below is the time from the first to the last file that a run wrote in its folder during the last CI run (2026-12-20, whole .ci/run on a clean clone with an empty HOME), with signoff running up to eight single-threaded ngspice runs on the eight cores, summed over the run's corners and samples.
+Each figure below is the time from the first to the last file that a run wrote in its folder during the last CI run (2026-12-20, whole .ci/run on a clean clone with an empty HOME), with signoff running up to eight single-threaded ngspice runs on the eight cores, summed over the run's corners and samples. The planted faults' reruns (tia_ac and startup at every corner) are not in the sums; each takes about as much again as its bench's five runs.
 
 .. list-table::
    :header-rows: 1
@@ -73,70 +73,89 @@ Each figure below is the time from the first to the last file that a run wrote i
      - Minutes in CI
    * - rx_offset
      - 50
-     - 30
-     - 25.1
+     - 25 to 40
+     - 24.6
    * - rx_wake
      - 5
-     - 244 to 251
-     - 20.7
-   * - rx_noise
-     - 5
-     - 157 to 175
-     - 13.9
+     - 212 to 225
+     - 18.2
    * - model
      - 5
-     - 146 to 160
-     - 12.8
+     - 185 to 198
+     - 16.1
+   * - tia_ac
+     - 5, 5 more for the planted mixer fault, and 27 in signoff/quetia_crossed.toml (3 crossings, 24 mismatch samples)
+     - 26 to 43
+     - 3.0, about as much again for the fault, and 15.1 for the crossings
+   * - rx_noise
+     - 5
+     - 152 to 165
+     - 13.2
    * - rx_ready
      - 5
-     - 127 to 137
-     - 11.1
+     - 118 to 136
+     - 10.6
    * - rx
      - 5
-     - 96 to 100
-     - 8.1
+     - 113 to 127
+     - 10.3
+   * - tia_loop
+     - 5, and 12 mismatch samples at ss_cold
+     - 17 to 26
+     - 5.9
    * - rx_s11
      - 5
-     - 61 to 67
-     - 5.4
-   * - tia_ac
-     - 5, 5 more for the planted mixer fault, and 2 in signoff/quetia_crossed.toml
-     - 24 to 31
-     - 2.3, about as much again for the fault, and 0.8 for the crossings
-   * - tia_loop
-     - 5
-     - 18 to 20
-     - 1.6
+     - 62 to 65
+     - 5.3
+   * - rx_power
+     - 12 mismatch samples at tt
+     - 14 to 18
+     - 3.0
    * - startup
      - 5, and 5 more for the planted bias fault
-     - 5 to 8
-     - 0.6, and about as much again for the fault
+     - 6
+     - 0.5, and about as much again for the fault
    * - lnta_loop, tia_dc (signoff/quetia_tia.toml)
-     - 5 each
-     - under 1
-     - under 0.1
+     - 5 each, and 24 and 12 mismatch samples
+     - under 3
+     - 0.5
 
-The model bench has changed since that run: it no longer reads the LNTA's cubic (make model does) and it now sets the TIA's output bend from a two-tone on the TIA alone. Side by side on the same machine, `signoff sim` at tt and ff_hot with -j 2 (2026-12-20), the bench as in that run took 358 s of CPU and the new one 330 s. The table keeps the CI run's figures until CI runs again.
+The benches of the three configurations took 126 minutes this way. The whole .ci/run took 19 min 4 s on 8 cores and 132 CPU-minutes (user 131.2, system 1.0), against 16 min 55 s and 108 CPU-minutes for the run before. What the rows over mismatch and the bias tree's re-design added:
 
-The benches of signoff/quetia.toml took 102 minutes this way. The whole .ci/run took 16 min 40 s on 8 cores and 108 CPU-minutes (user 107.5, system 0.8), against 26 min 15 s and 179 CPU-minutes for the run before, which had no model bench but rx_wake at 10 ps. This run's single runs are about half as long as the single runs timed with `signoff sim` for the table that this one replaces (rx 96 to 100 s against 206 s at tt); those were taken on the machine of an earlier session while other simulations shared it, and this note does not separate the two causes. On 2 cores the 108 CPU-minutes come to about 55 minutes, against CI's limit of 120. A second whole run, after a small refactor of the model bench's ngspice runner, took 16 min 55 s and 108 CPU-minutes (user 107.0, system 0.8) with the same figures.
+- signoff/quetia_crossed.toml went from 2 tia_ac runs to 27: the crossing of most peaking, and 12 mismatch samples at each of the two crossings that bind the bandwidth and the peaking (about 14 CPU-minutes).
+- rx_power's 12 samples at tt (3.0), tia_loop's 12 samples at ss_cold (4.3), lnta_loop's 24 and tia_dc's 12 (under 0.5).
+- The model bench reads the LNTA's cubic with the TIAs in place, 350 ns of a two-tone at each corner, which took it from 146 to 160 s a run to 185 to 198 s (about 3).
+- The receiver benches' single runs moved by -15 to +27 s against the run before; this note does not separate the bias tree's share of that from the machine's.
+
+On 2 cores the 132 CPU-minutes come to about 66 minutes, against CI's limit of 120.
 
 Recorded runs outside CI
 ------------------------
 
-Each record target was run once (`time make TARGET`, 2026-12-20) with two ngspice runs side by side while other work shared the 8 cores. Both times include make pex's 30 s.
+Each record target was last run once on this tree (`time make TARGET JOBS=N`, 2026-12-20), with other work sharing the 8 cores at times. Each time includes make pex's 30 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Target
      - Runs
+     - Parallel runs
      - Wall
      - CPU (user and system)
    * - make mc
      - 50 rx_offset samples at tt, then 12 rx_mismatch samples at each of ff_hot and ss_cold
-     - 43 min 10 s
-     - 85.8 min
+     - 5
+     - 16 min 58 s
+     - 81.1 min
    * - make lo-edges
      - 6 rx runs, ff_hot and ss_cold at three edge times
-     - 6 min 35 s
-     - 12.7 min
+     - 5
+     - 3 min 22 s
+     - 11.1 min
+   * - make model
+     - the model bench and tia_loop at five corners, rx_sweep, rx_two_tone at two levels, then the records on the model
+     - 6
+     - 21 min 32 s
+     - 64.5 min
+
+The make model run above still ran tia_loop's 12 mismatch samples at every corner, about 20 CPU-minutes that the records do not read; the target now runs its benches with --samples 0. The first runs of make mc and make lo-edges, on the first-cut bias tree with two runs side by side, took 43 min 10 s (85.8 CPU-minutes) and 6 min 35 s (12.7).

@@ -16,63 +16,71 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree). Both TIAs are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded back into one device, as the note TIA layout describes. The LNTA, the mixer and the bias tree are still schematics, with junction areas and estimated wire loads on the nets between blocks. The model is the Verilog-A baseband equivalent that the note Baseband model describes, with its parameters measured on the blocks at each corner by the model bench. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while any of its blocks is undrawn.
+Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree). Both TIAs are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded back into one device, as the note TIA layout describes. The LNTA, the mixer and the bias tree are still schematics, with junction areas, mult on every copied device and estimated wire loads on the nets between blocks. The model is the Verilog-A baseband equivalent that the note Baseband model describes, with its parameters measured on the blocks at each corner by the model bench. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while any of its blocks is undrawn.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| conversion gain, lower of I and Q | at least 22 dB | 24.61 dB (27.66 at tt) | ff_hot | rx | extracted TIA | met |
-| gain over the 4 MHz period ending 600 ns after EN, from power-down (own row) | at least 22 dB | 24.61 dB (27.64 at tt) | ff_hot | rx_ready | extracted TIA | met |
-| active power | at most 12 mW | 10.52 mW | tt | rx | extracted TIA | met |
-| baseband 3-dB bandwidth | at least 8 MHz | 11.73 MHz (14.35 at tt) | ss_cold | tia_ac | extracted TIA | met |
+| conversion gain, lower of I and Q | at least 22 dB | 24.28 dB (27.52 at tt) | ff_hot | rx | extracted TIA | met |
+| gain over the 4 MHz period ending 600 ns after EN, from power-down (own row) | at least 22 dB | 24.28 dB (27.47 at tt) | ff_hot | rx_ready | extracted TIA | met |
+| active power | at most 12 mW | 10.77 mW | tt | rx | extracted TIA | met |
+| active power over 12 mismatch samples, mean plus 3 sigma (own row) | at most 12 mW | 11.70 mW (mean 10.86, sigma 0.28 mW) | tt | rx_power | extracted TIA | met |
+| baseband 3-dB bandwidth | at least 8 MHz | 11.74 MHz (14.43 at tt) | ss_cold | tia_ac | extracted TIA | met |
 | baseband peaking | at most 1 dB | 0.64 dB | ff_cold | tia_ac | extracted TIA | met |
-| output offset, 3 sigma of 50 samples | within 40 mV | -16.3 mV (mean -1.7, sigma 4.85 mV) | tt | rx_offset | extracted TIA | met |
-| wake-up | at most 600 ns | 216 ns | ss_cold | rx_wake | extracted TIA | met |
-| power-down current, larger of LO running and LO held low | at most 10 uA | 2.93 uA | ff_hot | rx_wake | extracted TIA | met |
+| output offset, 3 sigma of 50 samples | within 40 mV | -13.85 mV (mean -0.35, sigma 4.50 mV) | tt | rx_offset | extracted TIA | met |
+| wake-up | at most 600 ns | 239 ns | ss_cold | rx_wake | extracted TIA | met |
+| power-down current, larger of LO running and LO held low | at most 10 uA | 3.00 uA | ff_hot | rx_wake | extracted TIA | met |
 | TIA differential loop phase margin | at least 45 deg | 66.1 deg | ss_cold | tia_loop | extracted TIA | met |
 | TIA CMFB loop phase margin | at least 45 deg | 62.7 deg | ss_cold | tia_loop | extracted TIA | met |
-| LNTA loop phase margin | at least 45 deg | 133.7 deg | ss_hot | lnta_loop | schematic | met |
-| bias servo phase margin (own row) | at least 45 deg | 61.0 deg | ss_cold | lnta_loop | schematic | met |
-| start-up from forced rail states | at most 1000 ns | 356 ns | ss_cold | startup | extracted TIA | met |
-| bandwidth and peaking with ff transistors against high passives (own rows, signoff/quetia_crossed.toml) | at least 8 MHz, at most 1 dB | 8.67 MHz, 0.31 dB | ff at 1.98 V, -40 C | tia_ac | extracted TIA | met |
+| LNTA loop phase margin | at least 45 deg | 133.4 deg | ss_hot | lnta_loop | schematic | met |
+| bias servo phase margin (own row) | at least 45 deg | 54.2 deg | ss_cold | lnta_loop | schematic | met |
+| loop phase margins over 12 mismatch samples at each loop's worst corner (own rows): TIA differential, TIA CMFB, LNTA, bias servo | at least 45 deg | 64.3, 61.0, 133.1, 53.2 deg | ss_cold, ss_cold, ss_hot, ss_cold | tia_loop, lnta_loop | extracted TIA; schematic | met |
+| start-up from forced rail states | at most 1000 ns | 357 ns | ss_cold | startup | extracted TIA | met |
+| bandwidth and peaking at the crossings that bind them (own rows, signoff/quetia_crossed.toml) | at least 8 MHz, at most 1 dB | 8.87 MHz, 0.83 dB | ff transistors with high passives at 1.98 V, -40 C; ss with low passives at 1.62 V, 85 C | tia_ac | extracted TIA | met |
+| bandwidth and peaking at the same crossings over 12 mismatch samples (own rows, signoff/quetia_crossed.toml) | at least 8 MHz, at most 1 dB | 8.52 MHz, 0.87 dB | as above | tia_ac | extracted TIA | met |
 | TIA output common mode against VCM (own row, signoff/quetia_tia.toml) | at most 50 mV | 20.7 mV | ss_cold | tia_dc | extracted TIA | met |
+| TIA output common mode over 12 mismatch samples (own row, signoff/quetia_tia.toml) | at most 50 mV | 33.6 mV | ss_cold | tia_dc | extracted TIA | met |
 | TIA DRC (KLayout and Magic) and LVS (netgen) | zero errors, match | 0, match | | quetia_tia | layout | met |
-| model agreement, model's conversion gain less the transistors' | within 1 dB | +0.26 dB | ff_cold | model | model against the extracted TIA | met |
-| noise figure, DSB estimate (stretch) | at most 7 dB | 13.26 dB (10.13 at tt, 7.68 at ss_cold) | ff_hot | rx_noise | extracted TIA, .noise estimate | missed |
-| in-band S11 (stretch) | at most -10 dB | -6.10 dB | ss_hot | rx_s11 | extracted TIA | missed |
+| model agreement, model's conversion gain less the transistors' | within 1 dB | +0.33 dB | ff_hot | model | model against the extracted TIA | met |
+| noise figure, DSB estimate (stretch) | at most 7 dB | 13.46 dB (10.19 at tt, 7.74 at ss_cold) | ff_hot | rx_noise | extracted TIA, .noise estimate | missed |
+| in-band S11 (stretch) | at most -10 dB | -6.00 dB | ss_hot | rx_s11 | extracted TIA | missed |
+
+The note Operating point over mismatch sets out the bias tree that holds these rows over mismatch, the LNTA current's spread (4.3% sigma at tt) and the rows that CI does not run over mismatch, with the reason for each.
 
 The model bench ran the model and its own transistor receiver on the same tone at each corner:
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| transistors, dB | 27.65 | 29.63 | 28.05 | 24.60 | 25.89 |
-| model, dB | 27.74 | 29.63 | 28.04 | 24.84 | 26.16 |
-| model less transistors, dB | +0.09 | +0.00 | -0.01 | +0.24 | +0.26 |
+| transistors, dB | 27.51 | 29.53 | 27.96 | 24.27 | 25.73 |
+| model, dB | 27.61 | 29.53 | 27.95 | 24.60 | 26.01 |
+| model less transistors, dB | +0.09 | +0.00 | -0.01 | +0.33 | +0.28 |
 
-With the planted fault mixer_coupling_decimal (C_M at a tenth of its value), which CI's peaking row catches at every corner, the model bench at tt read R_MIX of 2.17 kohm against 532 ohm and the gain fell to 18.82 dB, which the model followed within 0.07 dB (`signoff sim` on a patched copy). The note Model records holds `make model`'s long records at tt and ff_hot, the corner of lowest gain: the receiver's two-tone on the transistors at tt gives an input IP3 of -1.1 dBm (IM3 -65.8 dBc at -34 dBm per tone, tones 3 and 4 MHz above the LO), and the model, which now carries the LNTA's cubic read with the TIAs in place and a bend on the TIAs' outputs, gives 0.8 dBm at tt and -7.2 dBm at ff_hot across the band but misses the transistors' IM3 by -4.7 and +3.4 dB at -34 and -28 dBm, a miss that the note Baseband model explains; its loop gain follows tia_loop's to about 100 MHz, and its gain against baseband frequency falls 0.9 to 1.1 dB below the transistors' from 12 to 16 MHz off the LO, a miss that the record lists.
+With the planted fault mixer_coupling_decimal (C_M at a tenth of its value), which CI's peaking row catches at every corner, the model bench at tt read R_MIX of 2.17 kohm against 532 ohm and the gain fell to 18.82 dB, which the model followed within 0.07 dB (`signoff sim` on a patched copy, first-cut bias tree). The note Model records holds `make model`'s long records at tt and ff_hot, the corner of lowest gain (2026-12-20, on this tree): the receiver's two-tone on the transistors at tt gives an input IP3 of -1.18 dBm (IM3 -65.65 dBc at -34 dBm per tone, tones 3 and 4 MHz above the LO), and the model, which carries the LNTA's cubic read with the TIAs in place and a bend on the TIAs' outputs, gives -0.90 dBm at tt and -6.76 dBm at ff_hot across the band, but misses the transistors' IM3 by -1.3 and +7.5 dB at -34 and -28 dBm, a miss that the note Baseband model explains. Its loop gain follows tia_loop's to about 100 MHz, and its gain against baseband frequency falls 1.0 to 1.1 dB below the transistors' at 3 of 17 offsets from 12 to 16 MHz off the LO, a miss that the record lists.
 
 The same run gave these figures, which no row judges:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| wake-up, ns | 179 | 216 | 204 | 163 | 153 | rx_wake |
-| supply current within 2% of final, ns after EN | 315 | 414 | 356 | 245 | 278 | rx_ready |
-| gain 600 ns after EN, dB | 27.64 | 29.48 | 28.02 | 24.61 | 25.90 | rx_ready |
-| power-down current, LO running, uA | -0.20 | 0.38 | 0.18 | 2.67 | -0.14 | rx_wake |
-| power-down current, LO held low, uA | 0.06 | 0.39 | 0.24 | 2.93 | 0.09 | rx_wake |
-| R_MIX per side, ohm | 533 | 578 | 723 | 496 | 410 | tia_ac (mixer source measured in the deck) |
-| I-to-Q conductance g_iq, mS | -0.50 | -0.39 | -0.27 | -0.66 | -1.01 | tia_ac |
-| gain 8 MHz above the LO, dB | 27.77 | 29.28 | 27.81 | 24.92 | 26.20 | rx |
-| gain 8 MHz below the LO, dB | 27.08 | 28.75 | 27.41 | 24.22 | 25.33 | rx |
-| active power, mW | 10.52 | 8.71 | 9.14 | 12.40 | 12.05 | rx |
-| TIA differential output noise at 4 MHz, nV/sqrt(Hz) | 43.4 | 38.9 | 45.2 | 46.0 | 40.5 | rx_noise |
-| LNTA gm into the running mixer with both TIAs in place, mS | 30.0 | 33.8 | 26.1 | 24.8 | 31.1 | model |
+| wake-up, ns | 204 | 239 | 231 | 184 | 177 | rx_wake |
+| supply current within 2% of final, ns after EN | 360 | 450 | 406 | 290 | 317 | rx_ready |
+| gain 600 ns after EN, dB | 27.47 | 29.13 | 27.83 | 24.28 | 25.74 | rx_ready |
+| power-down current, LO running, uA | -0.21 | 0.38 | 0.18 | 2.75 | -0.21 | rx_wake |
+| power-down current, LO held low, uA | 0.05 | 0.38 | 0.24 | 3.00 | 0.02 | rx_wake |
+| LNTA current in the running mixer's source, mA | 2.44 | 2.34 | 2.41 | 2.51 | 2.47 | tia_ac (mixer source measured in the deck) |
+| R_MIX per side, ohm | 540 | 580 | 729 | 508 | 417 | tia_ac |
+| I-to-Q conductance g_iq, mS | -0.49 | -0.38 | -0.27 | -0.62 | -0.98 | tia_ac |
+| gain 8 MHz above the LO, dB | 27.65 | 29.20 | 27.73 | 24.59 | 26.05 | rx |
+| gain 8 MHz below the LO, dB | 26.96 | 28.67 | 27.33 | 23.91 | 25.18 | rx |
+| active power, mW | 10.77 | 9.16 | 9.46 | 12.31 | 12.13 | rx |
+| TIA differential output noise at 4 MHz, nV/sqrt(Hz) | 43.1 | 38.8 | 45.0 | 45.4 | 40.1 | rx_noise |
+| LNTA gm into the running mixer with both TIAs in place, mS | 29.4 | 33.4 | 25.8 | 23.9 | 30.4 | model |
+| LNTA cubic with both TIAs in place, along gm and in quadrature, A/V^3 | -0.028, 0.127 | 0.214, 0.699 | 0.234, 0.577 | 0.033, -0.150 | -0.017, 0.034 | model |
 | amplifier A0 with its network as load, and its pole, kHz | 130, 2380 | 181, 1864 | 124, 2030 | 62, 4186 | 141, 2823 | model (ota_open inside it) |
 
-Two recorded runs outside CI (2026-12-20, schematic front end and bias tree with the TIA extracted) stand beside these. The note Mismatch records holds `make mc`: over 12 fixed-seed samples, rx's gain spread 24.09 to 24.59 dB at ff_hot (mean less 3 sigma 23.84 dB) and 29.14 to 29.85 dB at ss_cold, with no sample under 22 dB. The LNTA drew 2.44 to 2.71 mA at ff_hot and 2.23 to 2.59 mA at ss_cold, and VCM spread 0.438 to 0.486 V and 0.471 to 0.540 V. At ff_hot every sample drew 12.02 to 12.78 mW, which no row judges, because the specification holds active power at tt alone. The note LO edge records holds `make lo-edges`: with the LO's edge time (0 to 100%) taken from 40 to 80 and 120 ps, width and gap held, the gain fell by 0.27 and 0.58 dB at ff_hot and by 0.73 and 1.64 dB at ss_cold, to 23.70 and 27.91 dB.
+Two recorded runs outside CI (2026-12-20, schematic front end and bias tree with the TIA extracted) stand beside these. The note Mismatch records holds `make mc`: over 12 fixed-seed samples, rx's gain spread 24.09 to 24.59 dB at ff_hot (mean less 3 sigma 23.84 dB) and 29.14 to 29.85 dB at ss_cold, with no sample under 22 dB. The LNTA drew 2.44 to 2.71 mA at ff_hot and 2.23 to 2.59 mA at ss_cold, and VCM spread 0.438 to 0.486 V and 0.471 to 0.540 V. At ff_hot the samples drew 12.02 to 12.78 mW, which no row judges, because the specification holds active power at tt alone. The note LO edge records holds `make lo-edges`: with the LO's edge time (0 to 100%) taken from 40 to 80 and 120 ps, width and gap held, the gain fell by 0.27 and 0.58 dB at ff_hot and by 0.73 and 1.64 dB at ss_cold, to 23.70 and 27.91 dB.
 
-The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.2 dB of the gain from the operating point at every corner, although its supply current, which follows the board DC block's discharge, settles within 2% only 245 to 414 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.40 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI.
+The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.42 dB of the gain from the operating point at every corner (at ss_cold, 29.13 against 29.55 dB), although its supply current, which follows the board DC block's discharge, settles within 2% only 290 to 450 ns after EN. The bias tree's larger mirrors bring VB_LNTA up about 30 ns later than the first cut's did, which the note Design failures records under MISMATCH. Active power is held at tt alone by the specification; ff_hot draws 12.31 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI, with the crossing of most peaking (ss transistors against low passives at 85 C), each nominal and over 12 mismatch samples. `make crossed` was not run again after the bias tree's re-design; the note Crossed corners says what was.
 
-S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME, took 16 min 55 s on 8 cores and 108 CPU-minutes (user and system) in its last run, with the model bench and the second circuit fault in it; the run before it, which the figures above and doc/datasheet.md (`make datasheet`) come from, took 16 min 40 s and 108 CPU-minutes and gave the same figures in every row. The note Simulation time lists each bench's share.
+S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME and a copy of shared/ beside it, took 19 min 4 s on 8 cores and 132 CPU-minutes (user 131.2, system 1.0) in its last run (2026-12-20), with the rows over mismatch and the model bench's in-place LNTA cubic in it; the figures above and doc/datasheet.md (`make datasheet`) come from that run. The note Simulation time lists each bench's share.
 
 ## Use
 
@@ -97,7 +105,7 @@ Every target makes the Python venv under build/ from requirements.txt before its
 
 ## Sign-off
 
-`signoff` is a tool that the project needs: it is installed on the machine, not kept here. It runs the benches of signoff/quetia.toml at every corner of the specification and holds each figure to the locked limits in signoff/quetia.limits.toml. signoff/quetia_tia.toml checks the drawn TIA (DRC, LVS, extraction and one row on the TIA alone), and signoff/quetia_crossed.toml holds the two crossings that once missed. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last CI run all three configurations ended in SIGNOFF PASS. signoff/pending still lists the two stretch rows, which gate nothing and are missed after three recorded attempts each, and the layout of the LNTA and the mixer, which the specification leaves to later work.
+`signoff` is a tool that the project needs: it is installed on the machine, not kept here. It runs the benches of signoff/quetia.toml at every corner of the specification and holds each figure to the locked limits in signoff/quetia.limits.toml. signoff/quetia_tia.toml checks the drawn TIA (DRC, LVS, extraction, and its own row nominal and over mismatch), and signoff/quetia_crossed.toml holds the crossings that bind the bandwidth and the peaking, nominal and over mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the last CI run all three configurations ended in SIGNOFF PASS. signoff/pending still lists the two stretch rows, which gate nothing and are missed after three recorded attempts each, the layout of the LNTA and the mixer, which the specification leaves to later work, and the bias tree and the assembled receiver, which are not drawn yet.
 
 ## Files
 
@@ -113,4 +121,4 @@ Every target makes the Python venv under build/ from requirements.txt before its
 | crossed/ | the crossings of process, supply, temperature and passives, outside CI |
 | mismatch/ | the configuration of make mc's rx over mismatch at ff_hot and ss_cold, outside CI |
 | lo_edges/ | the configuration of make lo-edges' rx against LO edge time at ff_hot and ss_cold, outside CI |
-| doc/ | the datasheet (generated), design review, design failures, baseband model, model records, mismatch records and LO edge records (generated), noise budget, crossed corners, TIA layout, simulation time, plots |
+| doc/ | the datasheet (generated), design review, design failures, operating point over mismatch, baseband model, model records, mismatch records and LO edge records (generated), noise budget, crossed corners, TIA layout, simulation time, plots |
