@@ -76,7 +76,7 @@ Copied devices drew mismatch as one copy
    ngspice's m does not set the kit's mult, which scales each device's mismatch draw, so the LNTA's MP and MN (m=125) and the bias tree's two- and three-unit devices drew as one copy in every mismatch run. With mult = m the LNTA's current at tt spread 1.89 to 3.49 mA (sigma 0.36 mA) against 1.62 to 3.92 mA without (50 samples of a DC bench of the bias tree and the LNTA, first-cut bias tree). Every copied schematic device now carries mult = m.
 
 LNTA current set by single fingers
-   The servo copied one finger of MN, fed from a one-finger copy of MP, 125 times. One nfet_01v8_lvt finger at 20 uA spreads 16% (sigma, 50 samples at tt), so 12 samples with ff transistors against high passives at -40 C drew 1.97 to 3.70 mA in the LNTA, R_MIX of 369 to 446 ohm and 7.66 to 9.58 MHz of bandwidth, three samples under 8 MHz (tia_ac, schematic front end, extracted TIA). The reference is now 16 fingers of MN fed 320 uA by a long-channel PMOS mirror, and the one MP finger only sets their drain voltage. The same 12 seeds draw 2.37 to 2.73 mA (sigma 5.2%) and give 8.52 to 9.17 MHz. The 16 fingers still give most of the spread (4.1% of it), and each halving of it would cost four times their current, which the active power row does not allow.
+   The servo copied one finger of MN, fed from a one-finger copy of MP, 125 times. One nfet_01v8_lvt finger at 20 uA spreads 16% (sigma, 50 samples at tt), so 12 samples with ff transistors against high passives at -40 C drew 1.97 to 3.70 mA in the LNTA, R_MIX of 369 to 446 ohm and 7.66 to 9.58 MHz of bandwidth, three samples under 8 MHz (tia_ac, schematic front end, extracted TIA). The reference is now 16 fingers of MN fed 320 uA by a long-channel PMOS mirror, and the one MP finger only sets their drain voltage. The same 12 seeds draw 2.37 to 2.73 mA (sigma 5.2%) and give 8.52 to 9.16 MHz. The 16 fingers still give most of the spread (4.1% of it), and each halving of it would cost four times their current, which the active power row does not allow.
 
 Active power over mismatch at the limit
    With the 16 fingers and the bias tree's mirrors at their old 4/0.5 um unit widened to 8/1 um, 12 samples at tt read 11.00 mW mean and 0.33 mW sigma, so mean plus 3 sigma stood at 11.99 mW against 12 mW (rx_power, schematic front end, extracted TIA). One REF unit's spread (3% on each TIA's 20 uA) reached both OTAs and the LNTA's feed together. The unit is now 4/2 um, in strong inversion at the same area, which spreads 2.3%; 12 samples of the final bias tree read 10.86 mW mean and 0.28 mW sigma, 11.71 mW at 3 sigma.
