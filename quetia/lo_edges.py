@@ -157,8 +157,8 @@ def write_record(table, source, configuration, corners, edges, fixture, rst_path
         f"- Gain is rx's: the lower of I and Q on the tone 4 MHz above a 960 MHz LO. The change is against "
         f"{reference:g} ps, the benches' edge, at the same corner.",
         "",
-        runs.rst_table(["Corner", "Edge, ps (0 to 100%)", "Edge, ps (10 to 90%)", "Adjacent phases cross at, share of VDD", "I gain, dB",
-                   "Q gain, dB", "Gain, dB", "Change, dB", "Run"], rows),
+        runs.rst_table(["Corner", "Edge, ps (0 to 100%)", "Edge, ps (10 to 90%)", "Adjacent phases cross at, share of VDD",
+                        "I gain, dB", "Q gain, dB", "Gain, dB", "Change, dB", "Run"], rows),
     ]
     below = [f"{corner} with {edge_ps:g} ps ({table[corner, edge_ps].figures['gain_db']:.2f} dB)"
              for corner in corners for edge_ps in edges_ps if table[corner, edge_ps].figures["gain_db"] < 22]

@@ -231,7 +231,7 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
                         f"{stats['sigma']:.3f}", f"{stats['low3']:.2f}",
                         corner_runs(receiver, corner, receiver_configuration)])
     parts.append(runs.rst_table(["Corner", "Samples", "Min, dB", "Max, dB", "Mean, dB", "Sigma, dB",
-                            "Mean less 3 sigma, dB", "Runs"], summary))
+                                 "Mean less 3 sigma, dB", "Runs"], summary))
     spread = []
     for corner in corners:
         row = [corner]
@@ -257,9 +257,9 @@ def write_record(receiver, receiver_source, offset, offset_source, receiver_conf
 
     parts += ["Samples", "-------", "",
               runs.rst_table(["Corner", "Sample", "Gain, dB", "Power, mW", "LNTA, mA", "VCM, V", "Run"],
-                        [[run.corner, run.sample, f"{run.figures['gain_db']:.2f}", f"{run.figures['power_mw']:.2f}",
-                          f"{run.figures['lnta_ma']:.3f}", f"{run.figures['vcm_v']:.3f}",
-                          run_name(run, receiver_configuration)] for run in receiver])]
+                             [[run.corner, run.sample, f"{run.figures['gain_db']:.2f}", f"{run.figures['power_mw']:.2f}",
+                               f"{run.figures['lnta_ma']:.3f}", f"{run.figures['vcm_v']:.3f}",
+                               run_name(run, receiver_configuration)] for run in receiver])]
 
     offsets = statistics([run.figures["offset_mv"] for run in offset])
     parts += ["Output offset at tt", "-------------------", "",

@@ -14,6 +14,7 @@ import numpy as np
 
 from quetia import model as model_bench
 from quetia import rawfile, sinefit
+from quetia.runs import rst_table
 
 SOURCE_OHMS = 50.0
 TYPICAL = "tt"
@@ -512,10 +513,7 @@ def write_csv(path, figures):
 
 
 def _list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(row)]
-    return lines
+    return rst_table(header, rows).splitlines()
 
 
 def write_rst(path, figures, gain_rows, failures, corners, parameters, runs, tone_dbm, note, two_tone_rows,
