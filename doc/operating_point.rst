@@ -61,7 +61,7 @@ bias_dc is a DC bench of the bias tree and the LNTA alone. The runs below are `s
 
 The first-cut bias tree, with one reference finger, drew 2.55 mA at tt and spread 1.89 to 3.49 mA (sigma 0.36 mA) on the same bench over 50 samples with mult set.
 
-The network was checked at the LNTA current's 3-sigma ends by scaling the feed to 37 and 27 units, 16% either side, in a copy of the bias tree (tia_ac, extracted TIA, no mismatch). With ff transistors against high passives at -40 C the bandwidth read 8.48 MHz at 2.80 mA and 9.33 MHz at 2.14 mA; with ss transistors against low passives at 85 C the peaking read 0.79 dB at 2.76 mA and 0.89 dB at 2.06 mA.
+The network was checked at the LNTA current's 3-sigma ends by scaling the feed to 37 and 27 units, 16% either side, in a copy of the bias tree (tia_ac through `signoff sim`, 2026-12-20, schematic front end with the TIA extracted, no mismatch). With ff transistors against high passives at -40 C the bandwidth read 8.48 MHz at 2.80 mA and 9.33 MHz at 2.14 mA; with ss transistors against low passives at 85 C the peaking read 0.79 dB at 2.76 mA and 0.89 dB at 2.06 mA.
 
 Rows over mismatch
 ------------------
