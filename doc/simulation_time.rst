@@ -127,7 +127,7 @@ The benches of the three configurations took 126 minutes this way. The whole .ci
 - The model bench reads the LNTA's cubic with the TIAs in place, 350 ns of a two-tone at each corner, which took it from 146 to 160 s a run to 185 to 198 s (about 3).
 - The receiver benches' single runs moved by -15 to +27 s against the run before; this note does not separate the bias tree's share of that from the machine's.
 
-On 2 cores the 132 CPU-minutes come to about 66 minutes, against CI's limit of 120.
+On 2 cores the 132 CPU-minutes come to about 66 minutes, against CI's limit of 120. A second whole run, after a refactor of the record writers that no bench uses, took 19 min 47 s and 138 CPU-minutes (user 136.8, system 1.0) with the same figures in every row.
 
 Recorded runs outside CI
 ------------------------

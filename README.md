@@ -80,7 +80,7 @@ Two recorded runs outside CI (2026-12-20, schematic front end and bias tree with
 
 The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.42 dB of the gain from the operating point at every corner (at ss_cold, 29.13 against 29.55 dB), although its supply current, which follows the board DC block's discharge, settles within 2% only 290 to 450 ns after EN. The bias tree's larger mirrors bring VB_LNTA up about 30 ns later than the first cut's did, which the note Design failures records under MISMATCH. Active power is held at tt alone by the specification; ff_hot draws 12.31 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives, run on the schematic TIA and then on its folded extraction. They missed only the bandwidth with ff transistors against high passives, 6.3 and 7.2 MHz on the first cut. The TIA's re-size over the five corners and ten crossings mended it, and signoff/quetia_crossed.toml keeps those two crossings in CI, with the crossing of most peaking (ss transistors against low passives at 85 C), each nominal and over 12 mismatch samples. `make crossed` was not run again after the bias tree's re-design; the note Crossed corners says what was.
 
-S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME and a copy of shared/ beside it, took 19 min 4 s on 8 cores and 132 CPU-minutes (user 131.2, system 1.0) in its last run (2026-12-20), with the rows over mismatch and the model bench's in-place LNTA cubic in it; the figures above and doc/datasheet.md (`make datasheet`) come from that run. The note Simulation time lists each bench's share.
+S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME and a copy of shared/ beside it, took 19 min 47 s on 8 cores and 138 CPU-minutes (user 136.8, system 1.0) in its last run (2026-12-20, after a refactor of the record writers), with the rows over mismatch and the model bench's in-place LNTA cubic in it, and gave the same figures in every row as the run before, which took 19 min 4 s and 132 CPU-minutes and which the figures above and doc/datasheet.md (`make datasheet`) come from. The note Simulation time lists each bench's share.
 
 ## Use
 
