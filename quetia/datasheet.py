@@ -50,7 +50,11 @@ PINS = [
     ("LO0, LO90, LO180, LO270", "input", "0 to VDD", "25% non-overlapping; LO0 drives OUTI_P's switch"),
     ("EN", "input", "0 to VDD", "high is active, low is power-down"),
     ("IREF", "input", "10 uA sunk", "the chip's reference current; opened by a series switch in power-down"),
-    ("OUTI_P, OUTI_N, OUTQ_P, OUTQ_N", "output", "CM 0.5 V", "drive the next stage, 2 pF and 20 kohm each in the benches"),
+    ("OUTI_P, OUTI_N, OUTQ_P, OUTQ_N", "output",
+     "CM at VCM, 0.43 V at ff_cold to 0.55 V at ss_hot (bias_dc, note Operating point over mismatch)",
+     "each must carry 2 pF and 20 kohm to VSS, the load with which the TIAs' loops are shown stable (tia_loop); "
+     "unloaded, or with only part of that load, the common-mode loop fails the specification's 45-degree phase "
+     "margin at ss_cold"),
 ]
 
 INTRODUCTION = """\
