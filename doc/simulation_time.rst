@@ -126,7 +126,46 @@ The benches of the five configurations took 149 minutes this way. The whole .ci/
 - signoff/quetia_lnta.toml and signoff/quetia_mixer.toml take under a minute each with their layout faults, and make pex about 20 s more.
 - The mixer's C_M fault now rebuilds the mixer's extraction (make pex-mixer) before its tia_ac reruns.
 
-CI stays within 30 minutes and 200 CPU-minutes, but at 151 to 157 CPU-minutes it is up to 5% over the 150 that it aims at. On 2 cores that comes to about 79 minutes against CI's limit of 120, and a host 1.7 times slower, as in the note's first section, would need about 267 CPU-minutes, over 200. The next savings are in the longest benches: rx_offset's 50 records, rx_wake's 1.6 us and the receiver inside rx_noise and the model bench, each to be cut only where a comparison shows that its figure does not move.
+The next CI run (2026-12-21, the same benches and netlists, whole .ci/run on a clean clone with an empty HOME) took 34 min 43 s and 240 CPU-minutes (user 239.7, system 1.9), with the same figure in every row. Each bench's runs took 1.3 to 2 times their seconds above, measured the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds a run, 2026-12-21
+     - Minutes in CI, 2026-12-21
+   * - rx_offset
+     - 55 to 68
+     - 52.9
+   * - rx_wake
+     - 407 to 441
+     - 35.6
+   * - rx_noise
+     - 311 to 336
+     - 26.6
+   * - model
+     - 302 to 325
+     - 26.1
+   * - rx
+     - 210 to 233
+     - 18.3
+   * - rx_ready
+     - 194 to 221
+     - 17.0
+   * - rx_s11
+     - 79 to 119
+     - 8.5
+   * - tia_loop
+     - 26 to 36
+     - 8.6
+   * - rx_power
+     - 24 to 40
+     - 5.6
+   * - tia_ac, signoff/quetia.toml only
+     - 48 to 60
+     - 4.5
+
+CI is over its budget on such a host: 34 min 43 s against 30 minutes and 240 against 200 CPU-minutes, and on 2 cores at that speed it would need about 120 minutes, CI's hard limit. At 151 to 157 CPU-minutes on the faster run it was already up to 5% over the 150 that it aims at. The next savings are in the longest benches: rx_offset's 50 records, whose runs slowed most, rx_wake's 1.6 us and the receiver inside rx_noise and the model bench, each to be cut only where a comparison shows that its figure does not move.
 
 Recorded runs outside CI
 ------------------------

@@ -26,7 +26,7 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 | LO0, LO90, LO180, LO270 | input | 0 to VDD | 25% non-overlapping; LO0 drives OUTI_P's switch |
 | EN | input | 0 to VDD | high is active, low is power-down |
 | IREF | input | 10 uA sunk | the chip's reference current; opened by a series switch in power-down |
-| OUTI_P, OUTI_N, OUTQ_P, OUTQ_N | output | CM 0.5 V | drive the next stage, 2 pF and 20 kohm each in the benches |
+| OUTI_P, OUTI_N, OUTQ_P, OUTQ_N | output | CM at VCM, 0.43 V at ff_cold to 0.55 V at ss_hot (bias_dc, note Operating point over mismatch) | each must carry 2 pF and 20 kohm to VSS, the load with which the TIAs' loops are shown stable (tia_loop); unloaded, or with only part of that load, the common-mode loop fails the specification's 45-degree phase margin at ss_cold |
 
 ## Operating conditions
 
@@ -34,29 +34,29 @@ Supply 1.62 to 1.98 V, temperature -40 to 85 C. Slow corners take high resistor 
 
 | Corner | Process | VDD | Temperature | Passives | Configuration | Run |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.8 V | 27 C | typical | quetia | quetia, 2026-12-20 |
-| ss_cold | ss | 1.62 V | -40 C | high | quetia | quetia, 2026-12-20 |
-| ss_hot | ss | 1.62 V | 85 C | high | quetia | quetia, 2026-12-20 |
-| ff_hot | ff | 1.98 V | 85 C | low | quetia | quetia, 2026-12-20 |
-| ff_cold | ff | 1.98 V | -40 C | low | quetia | quetia, 2026-12-20 |
-| tt | tt | 1.8 V | 27 C | typical | quetia_tia | quetia_tia, 2026-12-20 |
-| ss_cold | ss | 1.62 V | -40 C | high | quetia_tia | quetia_tia, 2026-12-20 |
-| ss_hot | ss | 1.62 V | 85 C | high | quetia_tia | quetia_tia, 2026-12-20 |
-| ff_hot | ff | 1.98 V | 85 C | low | quetia_tia | quetia_tia, 2026-12-20 |
-| ff_cold | ff | 1.98 V | -40 C | low | quetia_tia | quetia_tia, 2026-12-20 |
-| tt | tt | 1.8 V | 27 C | typical | quetia_lnta | quetia_lnta, 2026-12-20 |
-| ss_cold | ss | 1.62 V | -40 C | high | quetia_lnta | quetia_lnta, 2026-12-20 |
-| ss_hot | ss | 1.62 V | 85 C | high | quetia_lnta | quetia_lnta, 2026-12-20 |
-| ff_hot | ff | 1.98 V | 85 C | low | quetia_lnta | quetia_lnta, 2026-12-20 |
-| ff_cold | ff | 1.98 V | -40 C | low | quetia_lnta | quetia_lnta, 2026-12-20 |
-| tt | tt | 1.8 V | 27 C | typical | quetia_mixer | quetia_mixer, 2026-12-20 |
-| ss_cold | ss | 1.62 V | -40 C | high | quetia_mixer | quetia_mixer, 2026-12-20 |
-| ss_hot | ss | 1.62 V | 85 C | high | quetia_mixer | quetia_mixer, 2026-12-20 |
-| ff_hot | ff | 1.98 V | 85 C | low | quetia_mixer | quetia_mixer, 2026-12-20 |
-| ff_cold | ff | 1.98 V | -40 C | low | quetia_mixer | quetia_mixer, 2026-12-20 |
-| ff_passives_high_cold | ff | 1.98 V | -40 C | high | quetia_crossed | quetia_crossed, 2026-12-20 |
-| ff_passives_high_hot | ff | 1.98 V | 85 C | high | quetia_crossed | quetia_crossed, 2026-12-20 |
-| ss_passives_low_hot | ss | 1.62 V | 85 C | low | quetia_crossed | quetia_crossed, 2026-12-20 |
+| tt | tt | 1.8 V | 27 C | typical | quetia | quetia, 2026-12-21 |
+| ss_cold | ss | 1.62 V | -40 C | high | quetia | quetia, 2026-12-21 |
+| ss_hot | ss | 1.62 V | 85 C | high | quetia | quetia, 2026-12-21 |
+| ff_hot | ff | 1.98 V | 85 C | low | quetia | quetia, 2026-12-21 |
+| ff_cold | ff | 1.98 V | -40 C | low | quetia | quetia, 2026-12-21 |
+| tt | tt | 1.8 V | 27 C | typical | quetia_tia | quetia_tia, 2026-12-21 |
+| ss_cold | ss | 1.62 V | -40 C | high | quetia_tia | quetia_tia, 2026-12-21 |
+| ss_hot | ss | 1.62 V | 85 C | high | quetia_tia | quetia_tia, 2026-12-21 |
+| ff_hot | ff | 1.98 V | 85 C | low | quetia_tia | quetia_tia, 2026-12-21 |
+| ff_cold | ff | 1.98 V | -40 C | low | quetia_tia | quetia_tia, 2026-12-21 |
+| tt | tt | 1.8 V | 27 C | typical | quetia_lnta | quetia_lnta, 2026-12-21 |
+| ss_cold | ss | 1.62 V | -40 C | high | quetia_lnta | quetia_lnta, 2026-12-21 |
+| ss_hot | ss | 1.62 V | 85 C | high | quetia_lnta | quetia_lnta, 2026-12-21 |
+| ff_hot | ff | 1.98 V | 85 C | low | quetia_lnta | quetia_lnta, 2026-12-21 |
+| ff_cold | ff | 1.98 V | -40 C | low | quetia_lnta | quetia_lnta, 2026-12-21 |
+| tt | tt | 1.8 V | 27 C | typical | quetia_mixer | quetia_mixer, 2026-12-21 |
+| ss_cold | ss | 1.62 V | -40 C | high | quetia_mixer | quetia_mixer, 2026-12-21 |
+| ss_hot | ss | 1.62 V | 85 C | high | quetia_mixer | quetia_mixer, 2026-12-21 |
+| ff_hot | ff | 1.98 V | 85 C | low | quetia_mixer | quetia_mixer, 2026-12-21 |
+| ff_cold | ff | 1.98 V | -40 C | low | quetia_mixer | quetia_mixer, 2026-12-21 |
+| ff_passives_high_cold | ff | 1.98 V | -40 C | high | quetia_crossed | quetia_crossed, 2026-12-21 |
+| ff_passives_high_hot | ff | 1.98 V | 85 C | high | quetia_crossed | quetia_crossed, 2026-12-21 |
+| ss_passives_low_hot | ss | 1.62 V | 85 C | low | quetia_crossed | quetia_crossed, 2026-12-21 |
 
 ## Runs
 
@@ -64,11 +64,11 @@ The figures below come from the last run of each configuration, found under buil
 
 | Configuration | Values of | Made by | Verdict | Checks |
 |---|---|---|---|---|
-| quetia | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; logic n/a; liberty n/a; arcs n/a; reference n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
-| quetia_tia | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
-| quetia_lnta | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
-| quetia_mixer | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
-| quetia_crossed | 2026-12-20 | signoff run | SIGNOFF PASS | lock pass; logic n/a; liberty n/a; arcs n/a; reference n/a; spec pass; rebuilt n/a; goals n/a; faults n/a |
+| quetia | 2026-12-21 | signoff run | SIGNOFF PASS | lock pass; logic n/a; liberty n/a; arcs n/a; reference n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
+| quetia_tia | 2026-12-21 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
+| quetia_lnta | 2026-12-21 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
+| quetia_mixer | 2026-12-21 | signoff run | SIGNOFF PASS | lock pass; drc pass; lvs pass; pex pass; lef n/a; spec pass; rebuilt n/a; goals n/a; faults pass |
+| quetia_crossed | 2026-12-21 | signoff run | SIGNOFF PASS | lock pass; logic n/a; liberty n/a; arcs n/a; reference n/a; spec pass; rebuilt n/a; goals n/a; faults n/a |
 
 ## Results
 
@@ -76,36 +76,36 @@ Least, typical and worst are over the corners of the run named in each row, and 
 
 | Row | Limit | Least | Typical (tt) | Worst | Worst at | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, 50 ohm source to differential output, LO 960 MHz, tone 4 MHz above, lower of I and Q | at least 22 dB | 23.96 | 27.17 | 23.96 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Conversion gain at the typical corner alone | at least 22 dB | 27.17 | 27.17 | 27.17 | tt | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Active power, LO source excluded | at most 12 mW | 10.77 | 10.77 | 10.77 | tt | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 11.62 | 14.24 | 11.62 | ss_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Baseband peaking above the low-frequency gain | at most 1 dB | 0.3124 | 0.401 | 0.5887 | ff_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Untrimmed differential output DC offset of the I channel, 3 sigma of the mismatch run, LO running | at least -40, at most 40 mV | -17 | -17 to 16.3 | -17 | tt, 3sigma of 50 samples | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Wake-up from enable, LO running: output CM within 10 mV and differential DC within 5 mV of final | at most 600 ns | 178.2 | 205.3 | 239.1 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Supply current in power-down (the specification names ff, 85 C, 1.98 V; held at every corner) | at most 10 uA | 0.07994 | 0.07994 | 2.971 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the TIA differential loop, mixer source in place | at least 45 deg | 66.05 | 71.72 | 66.05 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the TIA common-mode feedback loop | at least 45 deg | 62.81 | 81.02 | 62.81 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the LNTA shunt-feedback loop, source and mixer loads in place | at least 45 deg | 131.6 | 136.9 | 131.6 | ss_hot | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Start-up of the self-biased blocks from every forced rail state to their operating point | at most 1000 ns | 238.2 | 287.6 | 370.2 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Model conversion gain less the transistor conversion gain, same corner | at least -1, at most 1 dB | 0.03056 | 0.1436 | 0.3934 | ff_hot | model against the transistors (extracted LNTA, mixer and TIA; schematic bias tree) | quetia, 2026-12-20 | met on the schematic |
-| Double-sideband noise figure, .noise estimate of the time-averaged mixer equivalent (stretch) | at most 7 dB | 8.143 | 10.62 | 13.93 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | missed on the schematic (stretch) |
-| In-band S11, on the schematic (stretch) | at most -10 dB | -6.906 | -5.887 | -5.742 | ss_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | missed on the schematic (stretch) |
-| Conversion gain over the 4 MHz period that ends 600 ns after EN, from a long power-down, LO running, lower of I and Q | at least 22 dB | 23.95 | 27.1 | 23.95 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Active power at tt, LO source excluded, mean plus 3 sigma over the mismatch samples | at most 12 mW | 10.16 | 10.16 to 11.65 | 11.65 | tt, 3sigma of 12 samples | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the bias tree's VB_LNTA servo loop | at least 45 deg | 52.86 | 70.95 | 52.86 | ss_cold | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the VB_LNTA servo loop in every mismatch sample at its worst corner | at least 45 deg | 51.54 | not run at tt | 51.54 | ss_cold sample 2 | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the LNTA shunt-feedback loop in every mismatch sample at its worst corner | at least 45 deg | 131.4 | not run at tt | 131.4 | ss_hot sample 7 | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the TIA differential loop in every mismatch sample at its worst corner | at least 45 deg | 64.97 | not run at tt | 64.97 | ss_cold sample 5 | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Phase margin of the TIA common-mode feedback loop in every mismatch sample at its worst corner | at least 45 deg | 61.61 | not run at tt | 61.61 | ss_cold sample 8 | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-20 | met on the schematic |
-| Output common mode of the drawn TIA against VCM, 10 uA across its inputs, 2 pF and 20 kohm on each output | at most 50 mV | 3.074 | 3.074 | 20.68 | ss_cold | extracted TIA | quetia_tia, 2026-12-20 | met |
-| Output common mode of the drawn TIA against VCM in every mismatch sample at its worst corner | at most 50 mV | 1.861 | not run at tt | 33.59 | ss_cold sample 11 | extracted TIA | quetia_tia, 2026-12-20 | met |
-| Supply current of the drawn LNTA in power-down: VB_LNTA at VSS, RFIN behind 50 ohm and 100 pF held by the pull-up, 4 pF on LNTA_OUT | at most 1 uA | 0.0002245 | 0.002157 | 0.4722 | ff_hot | extracted LNTA | quetia_lnta, 2026-12-20 | met |
-| Largest on-resistance of the four drawn switches, LO at VDD and X at 0.5 V; the RF node must settle within each LO phase | at most 60 ohm | 16.05 | 26.63 | 48.43 | ss_hot | extracted mixer | quetia_mixer, 2026-12-20 | met |
-| Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 8.666 | not run at tt | 8.666 | ff_passives_high_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-20 | met on the schematic |
-| Baseband peaking above the low-frequency gain | at most 1 dB | 0.2419 | not run at tt | 0.8002 | ss_passives_low_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-20 | met on the schematic |
-| Baseband 3-dB bandwidth in every mismatch sample at the crossing that binds it | at least 8 MHz | 8.403 | not run at tt | 8.403 | ff_passives_high_cold sample 2 | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-20 | met on the schematic |
-| Baseband peaking in every mismatch sample, at the bandwidth's crossing and at the crossing of most peaking | at most 1 dB | 0.2906 | not run at tt | 0.829 | ss_passives_low_hot sample 6 | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-20 | met on the schematic |
+| Conversion gain, 50 ohm source to differential output, LO 960 MHz, tone 4 MHz above, lower of I and Q | at least 22 dB | 23.96 | 27.17 | 23.96 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Conversion gain at the typical corner alone | at least 22 dB | 27.17 | 27.17 | 27.17 | tt | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Active power, LO source excluded | at most 12 mW | 10.77 | 10.77 | 10.77 | tt | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 11.62 | 14.24 | 11.62 | ss_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Baseband peaking above the low-frequency gain | at most 1 dB | 0.3124 | 0.401 | 0.5887 | ff_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Untrimmed differential output DC offset of the I channel, 3 sigma of the mismatch run, LO running | at least -40, at most 40 mV | -17 | -17 to 16.3 | -17 | tt, 3sigma of 50 samples | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Wake-up from enable, LO running: output CM within 10 mV and differential DC within 5 mV of final | at most 600 ns | 178.2 | 205.3 | 239.1 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Supply current in power-down (the specification names ff, 85 C, 1.98 V; held at every corner) | at most 10 uA | 0.07994 | 0.07994 | 2.971 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the TIA differential loop, mixer source in place | at least 45 deg | 66.05 | 71.72 | 66.05 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the TIA common-mode feedback loop | at least 45 deg | 62.81 | 81.02 | 62.81 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the LNTA shunt-feedback loop, source and mixer loads in place | at least 45 deg | 131.6 | 136.9 | 131.6 | ss_hot | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Start-up of the self-biased blocks from every forced rail state to their operating point | at most 1000 ns | 238.2 | 287.6 | 370.2 | ss_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Model conversion gain less the transistor conversion gain, same corner | at least -1, at most 1 dB | 0.03056 | 0.1436 | 0.3934 | ff_hot | model against the transistors (extracted LNTA, mixer and TIA; schematic bias tree) | quetia, 2026-12-21 | met on the schematic |
+| Double-sideband noise figure, .noise estimate of the time-averaged mixer equivalent (stretch) | at most 7 dB | 8.143 | 10.62 | 13.93 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | missed on the schematic (stretch) |
+| In-band S11, on the schematic (stretch) | at most -10 dB | -6.906 | -5.887 | -5.742 | ss_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | missed on the schematic (stretch) |
+| Conversion gain over the 4 MHz period that ends 600 ns after EN, from a long power-down, LO running, lower of I and Q | at least 22 dB | 23.95 | 27.1 | 23.95 | ff_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Active power at tt, LO source excluded, mean plus 3 sigma over the mismatch samples | at most 12 mW | 10.16 | 10.16 to 11.65 | 11.65 | tt, 3sigma of 12 samples | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the bias tree's VB_LNTA servo loop | at least 45 deg | 52.86 | 70.95 | 52.86 | ss_cold | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the VB_LNTA servo loop in every mismatch sample at its worst corner | at least 45 deg | 51.54 | not run at tt | 51.54 | ss_cold sample 2 | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the LNTA shunt-feedback loop in every mismatch sample at its worst corner | at least 45 deg | 131.4 | not run at tt | 131.4 | ss_hot sample 7 | extracted LNTA and mixer; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the TIA differential loop in every mismatch sample at its worst corner | at least 45 deg | 64.97 | not run at tt | 64.97 | ss_cold sample 5 | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Phase margin of the TIA common-mode feedback loop in every mismatch sample at its worst corner | at least 45 deg | 61.61 | not run at tt | 61.61 | ss_cold sample 8 | extracted LNTA, mixer and TIA; schematic bias tree | quetia, 2026-12-21 | met on the schematic |
+| Output common mode of the drawn TIA against VCM, 10 uA across its inputs, 2 pF and 20 kohm on each output | at most 50 mV | 3.074 | 3.074 | 20.68 | ss_cold | extracted TIA | quetia_tia, 2026-12-21 | met |
+| Output common mode of the drawn TIA against VCM in every mismatch sample at its worst corner | at most 50 mV | 1.861 | not run at tt | 33.59 | ss_cold sample 11 | extracted TIA | quetia_tia, 2026-12-21 | met |
+| Supply current of the drawn LNTA in power-down: VB_LNTA at VSS, RFIN behind 50 ohm and 100 pF held by the pull-up, 4 pF on LNTA_OUT | at most 1 uA | 0.0002245 | 0.002157 | 0.4722 | ff_hot | extracted LNTA | quetia_lnta, 2026-12-21 | met |
+| Largest on-resistance of the four drawn switches, LO at VDD and X at 0.5 V; the RF node must settle within each LO phase | at most 60 ohm | 16.05 | 26.63 | 48.43 | ss_hot | extracted mixer | quetia_mixer, 2026-12-21 | met |
+| Baseband 3-dB bandwidth, TIA driven from its mixer source impedance | at least 8 MHz | 8.666 | not run at tt | 8.666 | ff_passives_high_cold | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-21 | met on the schematic |
+| Baseband peaking above the low-frequency gain | at most 1 dB | 0.2419 | not run at tt | 0.8002 | ss_passives_low_hot | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-21 | met on the schematic |
+| Baseband 3-dB bandwidth in every mismatch sample at the crossing that binds it | at least 8 MHz | 8.403 | not run at tt | 8.403 | ff_passives_high_cold sample 2 | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-21 | met on the schematic |
+| Baseband peaking in every mismatch sample, at the bandwidth's crossing and at the crossing of most peaking | at most 1 dB | 0.2906 | not run at tt | 0.829 | ss_passives_low_hot sample 6 | extracted LNTA, mixer and TIA; schematic bias tree | quetia_crossed, 2026-12-21 | met on the schematic |
 
 The noise figure is an estimate from .noise of the time-averaged mixer equivalent (bench rx_noise), because ngspice has no periodic noise analysis and its devices are silent in transient. It is a stretch row and gates nothing.
 S11 is read at RFIN behind the board's 100 pF DC block (bench rx_s11); the figure leaves out the pad's and the ESD devices' capacitance.
@@ -116,9 +116,9 @@ Each drawn block has a configuration of its own, whose signoff run checks its la
 
 | Block | Configuration | DRC | LVS | Extraction | Run |
 |---|---|---|---|---|---|
-| TIA | quetia_tia | pass | pass | pass | quetia_tia, 2026-12-20 |
-| LNTA | quetia_lnta | pass | pass | pass | quetia_lnta, 2026-12-20 |
-| mixer | quetia_mixer | pass | pass | pass | quetia_mixer, 2026-12-20 |
+| TIA | quetia_tia | pass | pass | pass | quetia_tia, 2026-12-21 |
+| LNTA | quetia_lnta | pass | pass | pass | quetia_lnta, 2026-12-21 |
+| mixer | quetia_mixer | pass | pass | pass | quetia_mixer, 2026-12-21 |
 
 ![tia_layout.png](tia_layout.png)
 
@@ -148,11 +148,11 @@ Each LO pin's effective capacitance with the LO running, which the generator dri
 
 | Corner | LO0 (fF) | LO90 (fF) | LO180 (fF) | LO270 (fF) | Source | Run |
 |---|---|---|---|---|---|---|
-| tt | 46.98 | 46.98 | 46.97 | 46.99 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-20 |
-| ss_cold | 43.06 | 43.06 | 43.05 | 43.07 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-20 |
-| ss_hot | 44.83 | 44.83 | 44.83 | 44.85 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-20 |
-| ff_hot | 50.23 | 50.23 | 50.23 | 50.24 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-20 |
-| ff_cold | 48.91 | 48.91 | 48.9 | 48.92 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-20 |
+| tt | 46.98 | 46.98 | 46.97 | 46.99 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-21 |
+| ss_cold | 43.06 | 43.06 | 43.05 | 43.07 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-21 |
+| ss_hot | 44.83 | 44.83 | 44.83 | 44.85 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-21 |
+| ff_hot | 50.23 | 50.23 | 50.23 | 50.24 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-21 |
+| ff_cold | 48.91 | 48.91 | 48.9 | 48.92 | extracted mixer | mixer_switch, quetia_mixer, 2026-12-21 |
 
 Conversion gain, lower of I and Q, against the LO's edge time (0 to 100%), with width and gap held, from lo_edge_records.csv (generated by python -m quetia.lo_edges, make lo-edges). The change is against the benches' 40 ps at the same corner.
 
@@ -171,11 +171,11 @@ The model's conversion gain less the transistors', at each corner, from row mode
 
 | Corner | Gain error (dB) | Run |
 |---|---|---|
-| tt | 0.1436 | quetia, 2026-12-20 |
-| ss_cold | 0.03952 | quetia, 2026-12-20 |
-| ss_hot | 0.03056 | quetia, 2026-12-20 |
-| ff_hot | 0.3934 | quetia, 2026-12-20 |
-| ff_cold | 0.3031 | quetia, 2026-12-20 |
+| tt | 0.1436 | quetia, 2026-12-21 |
+| ss_cold | 0.03952 | quetia, 2026-12-21 |
+| ss_hot | 0.03056 | quetia, 2026-12-21 |
+| ff_hot | 0.3934 | quetia, 2026-12-21 |
+| ff_cold | 0.3031 | quetia, 2026-12-21 |
 
 ## Linearity
 
