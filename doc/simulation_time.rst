@@ -126,7 +126,7 @@ The benches of the five configurations took 149 minutes this way. The whole .ci/
 - signoff/quetia_lnta.toml and signoff/quetia_mixer.toml take under a minute each with their layout faults, and make pex about 20 s more.
 - The mixer's C_M fault now rebuilds the mixer's extraction (make pex-mixer) before its tia_ac reruns.
 
-The next CI run (2026-12-21, the same benches and netlists, whole .ci/run on a clean clone with an empty HOME) took 34 min 43 s and 240 CPU-minutes (user 239.7, system 1.9), with the same figure in every row. Each bench's minutes in CI were 1.3 to 1.9 times those above (model 1.31, rx_offset 1.94), measured the same way:
+The next CI run (2026-12-21, the same benches and netlists, whole .ci/run on a clean clone with an empty HOME) took 34 min 43 s and 240 CPU-minutes (user 239.7, system 1.9), with the same figure in every row; a second run that day, on the same tree with later commits that change only documents, took 33 min 46 s and 236 CPU-minutes with the same values. Each bench's minutes in CI in the first were 1.3 to 1.9 times those above (model 1.31, rx_offset 1.94), measured the same way:
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ IREF, EN --> quetia_bias --> VB_LNTA, IBIAS_I, IBIAS_Q, VCM, EN_B
 
 ## Results
 
-Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree); the last run (2026-12-21), whose tree differs only in the datasheet's pin table, gave the same figure in every row and in the table of figures that no row judges. The TIAs, the LNTA and the mixer are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded into copies of one finger, as the note Layout describes. The bias tree is still a schematic, with junction areas and mult on every copied device, and the nets between blocks carry estimated wire loads. The model is the Verilog-A baseband equivalent that the note Baseband model describes, with its parameters measured on the blocks at each corner by the model bench. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while the bias tree in it is undrawn.
+Every figure below comes from the `signoff run` of CI on a clean clone with an empty HOME (2026-12-20, with the netlists, benches and configurations of this tree); the two runs of 2026-12-21, whose trees differ from it only in the datasheet's pin table and in documents, gave the same figure in every row and in the table of figures that no row judges. The TIAs, the LNTA and the mixer are simulated as their drawn layout, extracted by Magic with capacitance only, with each transistor's fingers folded into copies of one finger, as the note Layout describes. The bias tree is still a schematic, with junction areas and mult on every copied device, and the nets between blocks carry estimated wire loads. The model is the Verilog-A baseband equivalent that the note Baseband model describes, with its parameters measured on the blocks at each corner by the model bench. Worst is over the five corners (tt 1.8 V 27 C; ss 1.62 V at -40 and 85 C; ff 1.98 V at -40 and 85 C) unless the row names one. signoff labels a receiver row "on the schematic" while the bias tree in it is undrawn.
 
 | Row | Limit | Worst | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Two recorded runs outside CI (2026-12-20, schematic LNTA, mixer and bias tree wi
 
 The receiver is ready well inside 600 ns: its gain 600 ns after EN is within 0.5 dB of the gain from the operating point at every corner (at ss_cold, 28.61 against 29.11 dB), although its supply current, which follows the board DC block's discharge, settles within 2% only 298 to 464 ns after EN. Active power is held at tt alone by the specification; ff_hot draws 12.33 mW. The TIA noise budget, from the schematic at tt and ff_hot, shows the first-stage loads giving 77 to 79% of the TIA's output noise, and R_IN and R_F alone holding ff_hot at 7.09 dB with a noiseless amplifier, so the 7 dB stretch row is out of reach within 12 mW; the first re-size took ff_hot from 15.96 to 13.26 dB. Two more attempts on each stretch row are recorded in the note Design failures, under NOISE and INPUT MATCH. Two of them met the S11 row, but each broke a binding row, so none was kept and the figures above are the netlists' as they stand. The note Crossed corners records the crossings of process, supply, temperature and passives; `make crossed` ran last on the drawn LNTA, mixer and TIA, where every row met at every crossing, with the bandwidth at 8.67 MHz with ff transistors against high passives at -40 C and the lowest gain 23.11 dB at ff with low passives at 1.62 V and 85 C. signoff/quetia_crossed.toml keeps the two crossings that bind the bandwidth and the crossing of most peaking in CI, each nominal and over 12 mismatch samples.
 
-S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME and a copy of shared/ beside it, took 23 min 7 s on 8 cores and 157 CPU-minutes (user 156.0, system 1.3) in its run of 2026-12-20, and 22 min 12 s and 151 CPU-minutes on the tree one commit earlier. Its last run (2026-12-21), which made doc/datasheet.md (`make datasheet`), took 34 min 43 s and 240 CPU-minutes (user 239.7, system 1.9) with each bench's minutes in CI 1.3 to 1.9 times those of 2026-12-20. That is over the 30 minutes and 200 CPU-minutes that CI must stay within, and the budget stays unmet until the longest benches are cut; the note Simulation time lists each bench's share and where the next savings lie.
+S11 is read at RFIN behind the board's DC block, with no pad or ESD capacitance. CI, the whole .ci/run on a clean clone with an empty HOME and a copy of shared/ beside it, took 23 min 7 s on 8 cores and 157 CPU-minutes (user 156.0, system 1.3) in its run of 2026-12-20, and 22 min 12 s and 151 CPU-minutes on the tree one commit earlier. Its first run of 2026-12-21, which made doc/datasheet.md (`make datasheet`), took 34 min 43 s and 240 CPU-minutes (user 239.7, system 1.9) with each bench's minutes in CI 1.3 to 1.9 times those of 2026-12-20. A second run of 2026-12-21, on a fresh clone with later commits that change only documents, gave the same values in 33 min 46 s and 236 CPU-minutes (user 234.4, system 1.9). That is over the 30 minutes and 200 CPU-minutes that CI must stay within, and the budget stays unmet until the longest benches are cut; the note Simulation time lists each bench's share and where the next savings lie.
 
 ## Use
 
